@@ -1,0 +1,43 @@
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+BENCH ?= ac
+CORNER ?= tt
+WORKERS ?= $(shell nproc)
+
+.PHONY: all build test signoff sim yield-search plots ci clean
+
+all: build
+
+# BUILD
+build: build/circuits/laibex_input_cap.spice
+
+build/circuits/laibex_input_cap.spice: circuits/input_cap.py
+	mkdir -p build/circuits
+	$(PYTHON) circuits/input_cap.py $@
+
+# TESTS
+test: build
+	$(PYTHON) -m pytest -q tests
+
+# SIGN-OFF
+signoff: build
+	@for config in $(SIGNOFF_CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+sim: build
+	signoff sim signoff/laibex.toml $(BENCH) --corner $(CORNER)
+
+# YIELD SEARCH
+yield-search: build
+	$(PYTHON) sizing/search.py --workers $(WORKERS) --out sizing/record.csv
+
+plots:
+	$(PYTHON) doc/plots/make_plots.py
+
+ci: build test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,32 @@
+* laibex function: a 2 mVpp tone at 1 kHz over a 300 mV electrode offset
+.include ../circuits/laibex_channel.spice
+.include fixture.spice
+
+* SUPPLY AND REFERENCE
+Vdd vdd 0 {vdd}
+Vvcm vcm_source 0 0.65
+Vbody body 0 0.65
+
+* TONE OVER THE ELECTRODE OFFSET
+* The offset is a DC source, so the operating point absorbs it on C1.
+Vsignal_p sig_p body dc 0.3 sin(0.3 0.5m 1k)
+Vsignal_n sig_n body dc 0 sin(0 -0.5m 1k)
+
+xfixture sig_p sig_n inp inn vcm_source vcm out 0 laibex_fixture
+xdut inp inn out vcm vdd 0 laibex_channel
+
+.control
+option reltol=1e-5
+op
+let idd_ua = -i(vdd)*1e6
+let sum_offset_mv = (v(xdut.sum_p) - v(vcm))*1e3
+let out_offset_mv = (v(out) - v(vcm))*1e3
+echo "idd_ua = $&idd_ua"
+echo "sum_offset_mv = $&sum_offset_mv"
+echo "out_offset_mv = $&out_offset_mv"
+
+tran 1u 6m 0 1u
+linearize v(out) v(sig_p) v(sig_n)
+wrdata function_wave.txt v(out) v(sig_p) v(sig_n)
+.endc
+.end

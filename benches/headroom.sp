@@ -1,0 +1,59 @@
+* laibex headroom: rise of the input common mode before the tail current falls by 1%
+.include ../circuits/laibex_feedback.spice
+.include ../circuits/laibex_ota.spice
+.include ../circuits/laibex_bias.spice
+.include fixture.spice
+
+* SUPPLY AND REFERENCE
+Vdd vdd 0 {vdd}
+Vvcm vcm_source 0 0.65
+Vbody body 0 0.65
+Vsignal_p sig_p body 0
+Vsignal_n sig_n body 0
+
+* CHANNEL WITH THE TAIL FED THROUGH A 0 V SOURCE
+xfixture sig_p sig_n inp inn vcm_source vcm out 0 laibex_fixture
+xfb inp inn sum_p sum_n out vcm 0 laibex_feedback
+xota sum_p sum_n out iref vdd vdd_tail 0 laibex_ota
+xbias iref vdd 0 laibex_bias
+Vtail vdd vdd_tail 0
+
+.control
+op
+let idd_ua = -i(vdd)*1e6
+let sum_offset_mv = (v(sum_p) - v(vcm))*1e3
+let out_offset_mv = (v(out) - v(vcm))*1e3
+echo "idd_ua = $&idd_ua"
+echo "sum_offset_mv = $&sum_offset_mv"
+echo "out_offset_mv = $&out_offset_mv"
+
+* OPERATING POINT OF THE STACKS
+* Device names hold on the schematic only; the extracted OTA needs --schematic.
+let tail_ua = i(vtail)*1e6
+let tail_id_ua = abs(@m.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
+let tail_agree_pct = 100*abs(tail_id_ua/tail_ua - 1)
+let pair_vsg_mv = (v(xota.tail) - v(sum_p))*1e3
+let tail_vsd_mv = (v(vdd_tail) - v(xota.tail))*1e3
+let tail_margin_mv = tail_vsd_mv - 1e3*abs(@m.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let push_margin_mv = 1e3*(v(vdd) - v(out) - abs(@m.xota.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let pull_margin_mv = 1e3*(v(out) - abs(@m.xota.xm10.msky130_fd_pr__nfet_01v8[vdsat]))
+let output_quiescent_ua = abs(@m.xota.xm10.msky130_fd_pr__nfet_01v8[id])*1e6
+echo "tail_ua = $&tail_ua"
+echo "tail_id_ua = $&tail_id_ua"
+echo "tail_agree_pct = $&tail_agree_pct"
+echo "pair_vsg_mv = $&pair_vsg_mv"
+echo "tail_vsd_mv = $&tail_vsd_mv"
+echo "tail_margin_mv = $&tail_margin_mv"
+echo "push_margin_mv = $&push_margin_mv"
+echo "pull_margin_mv = $&pull_margin_mv"
+echo "output_quiescent_ua = $&output_quiescent_ua"
+set tail_rest = "$&i(vtail)"
+
+* COMMON-MODE SWEEP
+dc vvcm 0.65 1.6 0.002
+let tail_ratio = i(vtail)/$tail_rest
+meas dc vcm_limit when tail_ratio=0.99 fall=1
+let tail_mv = (vcm_limit - 0.65)*1e3
+echo "tail_mv = $&tail_mv"
+.endc
+.end

@@ -1,0 +1,67 @@
+* laibex noise: input-referred noise from 0.5 Hz to 1 kHz
+.include ../circuits/laibex_channel.spice
+.include ../circuits/laibex_pseudores.spice
+.include fixture.spice
+
+* SUPPLY AND REFERENCE
+Vdd vdd 0 {vdd}
+Vvcm vcm_source 0 0.65
+Vbody body 0 0.65
+
+* INPUT
+Vsignal_p sig_p body dc 0 ac 1
+Vsignal_n sig_n body dc 0
+
+xfixture sig_p sig_n inp inn vcm_source vcm out 0 laibex_fixture noisy=0
+xdut inp inn out vcm vdd 0 laibex_channel
+
+* STRING REPLICA
+* A copy of one pseudo-resistor string with 1 mV across it gives the string
+* resistance at this corner, for the hand term of the junction shot noise.
+Vstring string_a string_b 1m
+Vstring_ref string_b 0 0.65
+xstring string_a string_b 0 laibex_pseudores
+
+* UNIT CAPACITOR REPLICA
+Vunit unit_top 0 dc 0 ac 1
+Xunit unit_top 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+.control
+op
+let idd_ua = -i(vdd)*1e6
+let sum_offset_mv = (v(xdut.sum_p) - v(vcm))*1e3
+let out_offset_mv = (v(out) - v(vcm))*1e3
+let r_string = 1e-3/abs(i(vstring))
+echo "idd_ua = $&idd_ua"
+echo "sum_offset_mv = $&sum_offset_mv"
+echo "out_offset_mv = $&out_offset_mv"
+let r_string_tohm = r_string/1e12
+echo "r_string_tohm = $&r_string_tohm"
+set r_string = "$&r_string"
+
+ac lin 1 1k 1k
+let c_unit = abs(i(vunit))/(2*pi*1e3)
+let c_unit_ff = c_unit*1e15
+echo "c_unit_ff = $&c_unit_ff"
+set c_unit = "$&c_unit"
+
+noise v(out) vsignal_p dec 20 0.5 1k 1
+setplot noise2
+let vn_sim_uvrms = inoise_total*1e6
+echo "vn_sim_uvrms = $&vn_sim_uvrms"
+print all
+
+* STRING SHOT NOISE
+* BSIM4 leaves the junction shot noise of the strings out of .noise. Near zero
+* bias each string is a resistor R with 4kTR of noise across C2. Referred to the
+* input through the band-pass gain, as inoise is, that is 4kT/(R w^2 C1^2) a
+* string, with C1 = 100 units. Two strings add in power.
+let kt = 1.380649e-23*(273.15 + $temp)
+let c_input = 100*$c_unit
+let vn_strings = sqrt(2*4*kt*(1/0.5 - 1/1e3)/(4*pi^2*$r_string*c_input^2))
+let vn_strings_uvrms = vn_strings*1e6
+echo "vn_strings_uvrms = $&vn_strings_uvrms"
+let vn_uvrms = sqrt(vn_sim_uvrms^2 + vn_strings_uvrms^2)
+echo "vn_uvrms = $&vn_uvrms"
+.endc
+.end

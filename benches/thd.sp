@@ -1,0 +1,42 @@
+* laibex thd: distortion at 1 Vpp out and 1 kHz
+.include ../circuits/laibex_channel.spice
+.include fixture.spice
+.param drive=1m
+
+* SUPPLY AND REFERENCE
+Vdd vdd 0 {vdd}
+Vvcm vcm_source 0 0.65
+Vbody body 0 0.65
+
+* DIFFERENTIAL TONE
+Vsignal_p sig_p body dc 0 ac 0.5 sin(0 {drive/2} 1k)
+Vsignal_n sig_n body dc 0 ac 0.5 180 sin(0 {-drive/2} 1k)
+
+xfixture sig_p sig_n inp inn vcm_source vcm out 0 laibex_fixture
+xdut inp inn out vcm vdd 0 laibex_channel
+
+.control
+option reltol=1e-5
+op
+let idd_ua = -i(vdd)*1e6
+let sum_offset_mv = (v(xdut.sum_p) - v(vcm))*1e3
+let out_offset_mv = (v(out) - v(vcm))*1e3
+echo "idd_ua = $&idd_ua"
+echo "sum_offset_mv = $&sum_offset_mv"
+echo "out_offset_mv = $&out_offset_mv"
+
+* GAIN AT THE TONE
+* Scale the drive by the gain at this corner, so the output is 1.00 Vpp.
+ac lin 1 1k 1k
+let gain_1k = mag(v(out)/(v(sig_p) - v(sig_n)))
+let drive = 0.5/gain_1k
+echo "gain_1k = $&gain_1k"
+alterparam drive = $&drive
+reset
+
+* TONE
+tran 1u 6m 0 1u
+linearize v(out) v(sig_p) v(sig_n)
+wrdata thd_wave.txt v(out) v(sig_p) v(sig_n)
+.endc
+.end

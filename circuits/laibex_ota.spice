@@ -1,0 +1,43 @@
+.subckt laibex_ota inp inn out iref vdd vdd_tail vss
+
+* BIAS REFERENCE
+* the bias block sinks 1 uA from iref
+XM1 iref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* tail 8 uA, W/L of 16 keeps V_DSAT low at ss_cold
+XM2 tail iref vdd_tail vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=64 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+
+* INPUT PAIR
+* 300 um^2 a side for flicker, W/L of 75 for weak inversion
+* four fingers a side for the ABBA and BAAB rows
+XM3 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt l=2 w=150 nf=4 ad=21.75 as=32.625 pd=151.16 ps=226.74
+XM4 stage1 inp tail tail sky130_fd_pr__pfet_01v8_lvt l=2 w=150 nf=4 ad=21.75 as=32.625 pd=151.16 ps=226.74
+
+* MIRROR LOAD
+* The load is degenerated to cut its flicker noise, which otherwise exceeds
+* the pair's. Keep the drop near 0.1 V so the pair keeps its V_SD at ff_hot.
+XM5 mirror mirror load_diode vss sky130_fd_pr__nfet_01v8 l=20 w=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XM6 stage1 mirror load_output vss sky130_fd_pr__nfet_01v8 l=20 w=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* about 25 kOhm each
+XR1 load_diode vss vss sky130_fd_pr__res_high_po w=1 l=75
+XR2 load_output vss vss sky130_fd_pr__res_high_po w=1 l=75
+
+* CLASS-AB PUSH MIRROR
+* quarter copy of the diode side at the same density, 1 uA
+XM7 push mirror copy_source vss sky130_fd_pr__nfet_01v8 l=20 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* four times XR1
+XR3 copy_source vss vss sky130_fd_pr__res_high_po w=1 l=300
+* 1 uA diode, same size as XM1
+XM8 push push vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* OUTPUT STAGE
+* push 3 times its diode, 3 uA quiescent
+XM9 out push vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+* Size the pull for weak inversion, because it must stay saturated at 0.15 V.
+* Its current follows the push, so it need not match the load.
+XM10 out stage1 vss vss sky130_fd_pr__nfet_01v8 l=8 w=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+
+* MILLER COMPENSATION
+* about 3 pF, top plate on stage1 and bottom plate on the driven output
+XCC stage1 out sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+
+.ends laibex_ota

@@ -1,0 +1,313 @@
+import math
+import tomllib
+import zlib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy import special, stats
+from scipy.stats import qmc
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS_FILE = ROOT / "signoff" / "laibex.limits.toml"
+YIELD_ROWS = ("gain", "noise", "phase_margin")
+
+# A figure with no spread across the samples (a deterministic one) gets this
+# fraction of its limit scale as its spread, so that no bound divides by zero.
+SPREAD_FLOOR = 1e-3
+
+# Three samples give a poor correlation, so every sample correlation is
+# multiplied by (n - 1)/(n - 1 + CORRELATION_PRIOR), as if that many samples
+# of zero correlation had been seen beside the n real ones.
+CORRELATION_PRIOR = 10
+
+INTEGRATION_POINTS = 2048
+INTEGRATION_SEED = 20260
+BEST_DRAWS = 20000
+BEST_SEED = 7
+DIFFERENCE_STEP = 1e-2
+SIGMA_LIMIT = 37.0
+FAILURE_FLOOR = 1e-11
+TINY = 1e-12
+
+
+# LIMITS
+@dataclass(frozen=True)
+class Limit:
+    row: str
+    figure: str
+    low: float | None
+    high: float | None
+
+    @property
+    def scale(self):
+        if self.low is not None and self.high is not None:
+            return (self.high - self.low) / 2
+        return abs(self.low if self.low is not None else self.high)
+
+    def margins(self, value):
+        """Normalised margins, positive when the value meets the limit."""
+        found = {}
+        both = self.low is not None and self.high is not None
+        if self.low is not None:
+            found[f"{self.row}_low" if both else self.row] = (value - self.low) / self.scale
+        if self.high is not None:
+            found[f"{self.row}_high" if both else self.row] = (self.high - value) / self.scale
+        return found
+
+
+def load_limits(path=LIMITS_FILE):
+    """The gain, noise and phase margin rows of the limits file, as figures of one sample."""
+    with open(path, "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle).get("spec", [])}
+    limits = []
+    for name in YIELD_ROWS:
+        if name not in rows:
+            raise ValueError(f"{path} has no row named {name}")
+        row = rows[name]
+        if "min" not in row and "max" not in row:
+            raise ValueError(f"row {name} of {path} has neither min nor max")
+        figure = row["figure"].split(".")[-1]
+        limits.append(Limit(name, figure, row.get("min"), row.get("max")))
+    return tuple(limits)
+
+
+# ONE SAMPLE
+def figures_of(sample, limits):
+    """The figures of one sample as floats. A missing, garbled or non-finite figure raises ValueError."""
+    values = {}
+    for limit in limits:
+        if limit.figure not in sample:
+            raise ValueError(f"figure {limit.figure} is missing")
+        raw = sample[limit.figure]
+        try:
+            value = float(raw)
+        except (TypeError, ValueError):
+            raise ValueError(f"figure {limit.figure} is not a number: {raw!r}") from None
+        if not math.isfinite(value):
+            raise ValueError(f"figure {limit.figure} is not finite: {raw!r}")
+        values[limit.figure] = value
+    return values
+
+
+def margins_of(sample, limits):
+    values = figures_of(sample, limits)
+    found = {}
+    for limit in limits:
+        found |= limit.margins(values[limit.figure])
+    return found
+
+
+def passes(sample, limits):
+    return all(margin >= 0 for margin in margins_of(sample, limits).values())
+
+
+def sample_seed(name, index):
+    """Seed of one mismatch sample: 100000 * (CRC-32 of the candidate's name mod 20000) + index + 1.
+
+    The seed follows the name, so a candidate keeps its draws when others are
+    added, removed or reordered. It stays below 2**31 for ngspice.
+    """
+    if not 0 <= index < 100000:
+        raise ValueError(f"sample index {index} is outside 0 to 99999")
+    return 100000 * (zlib.crc32(name.encode()) % 20000) + index + 1
+
+
+# JOINT NORMAL YIELD
+def _points(count):
+    sobol = qmc.Sobol(count, scramble=True, seed=INTEGRATION_SEED)
+    return sobol.random_base2(int(math.log2(INTEGRATION_POINTS)))
+
+
+_POINTS = {}
+
+
+def box_probability(lower, upper, correlation):
+    """P(lower <= z <= upper) for z standard normal with the given correlation.
+
+    Genz's separation of variables on fixed scrambled Sobol points: smooth in
+    the bounds and exact when the correlation is the identity.
+    """
+    size = len(lower)
+    factor = np.linalg.cholesky(correlation)
+    if size not in _POINTS:
+        _POINTS[size] = _points(max(size - 1, 1))
+    points = _POINTS[size]
+    count = len(points)
+    low = special.ndtr(lower[0] / factor[0, 0]) * np.ones(count)
+    high = special.ndtr(upper[0] / factor[0, 0]) * np.ones(count)
+    weight = high - low
+    drawn = np.zeros((count, size))
+    for index in range(1, size):
+        level = np.clip(low + points[:, index - 1] * (high - low), 1e-300, 1 - 1e-16)
+        drawn[:, index - 1] = special.ndtri(level)
+        shift = drawn[:, :index] @ factor[index, :index]
+        low = special.ndtr((lower[index] - shift) / factor[index, index])
+        high = special.ndtr((upper[index] - shift) / factor[index, index])
+        weight = weight * (high - low)
+    return float(np.mean(weight))
+
+
+@dataclass
+class Estimate:
+    samples: int
+    passes: int
+    means: dict
+    spreads: dict
+    yield_estimate: float
+    standard_error: float
+    sigma_level: float
+    sigma_level_error: float
+    beta_mean: float
+    beta_low: float
+    beta_high: float
+
+    @property
+    def interval(self):
+        """95% interval of the yield, from the normal interval of its sigma level."""
+        half = 1.959964 * self.sigma_level_error
+        return float(special.ndtr(self.sigma_level - half)), float(special.ndtr(self.sigma_level + half))
+
+
+def _bounds(means, spreads, limits):
+    lower = np.array([-np.inf if limit.low is None else (limit.low - mean) / spread
+                      for limit, mean, spread in zip(limits, means, spreads)])
+    upper = np.array([np.inf if limit.high is None else (limit.high - mean) / spread
+                      for limit, mean, spread in zip(limits, means, spreads)])
+    return lower, upper
+
+
+def _sigma_level(means, spreads, correlation, limits):
+    """Yield and its sigma level Phi^-1(yield) under the joint normal fit.
+
+    Below a failure rate of 1e-11 the yield's own digits run out, so the
+    failure rate is taken as the sum of the single tails there. That sum
+    ignores overlaps, which are of second order that far out.
+    """
+    lower, upper = _bounds(means, spreads, limits)
+    value = box_probability(lower, upper, correlation)
+    if value < 1 - FAILURE_FLOOR:
+        return value, float(np.clip(special.ndtri(value), -SIGMA_LIMIT, SIGMA_LIMIT))
+    failure = float(np.sum(special.ndtr(lower)) + np.sum(special.ndtr(-upper)))
+    level = SIGMA_LIMIT if failure <= 0 else float(min(-special.ndtri(failure), SIGMA_LIMIT))
+    return 1 - failure, level
+
+
+def beta_posterior(passed, failed):
+    """Mean and equal-tailed 95% interval of Beta(1 + passed, 1 + failed)."""
+    if passed < 0 or failed < 0:
+        raise ValueError("pass and fail counts must not be negative")
+    first, second = 1 + passed, 1 + failed
+    low, high = special.betaincinv(first, second, [0.025, 0.975])
+    return first / (first + second), float(low), float(high)
+
+
+def estimate(samples, limits):
+    """Joint normal yield of a candidate's samples and its sigma level, with delta-method standard errors."""
+    count = len(samples)
+    if count < 2:
+        raise ValueError(f"a yield estimate needs at least 2 samples, not {count}")
+    table = np.array([[figures_of(sample, limits)[limit.figure] for limit in limits] for sample in samples])
+    means = table.mean(axis=0)
+    raw = table.std(axis=0, ddof=1)
+    floors = np.array([SPREAD_FLOOR * limit.scale for limit in limits])
+    spreads = np.maximum(raw, floors)
+
+    # SHRUNK CORRELATION
+    correlation = np.eye(len(limits))
+    weight = (count - 1) / (count - 1 + CORRELATION_PRIOR)
+    for row in range(len(limits)):
+        for column in range(row):
+            if raw[row] > 0 and raw[column] > 0:
+                covariance = np.cov(table[:, row], table[:, column])[0, 1]
+                value = weight * covariance / (raw[row] * raw[column])
+                correlation[row, column] = correlation[column, row] = value
+    value, level = _sigma_level(means, spreads, correlation, limits)
+
+    # DELTA METHOD ON THE SIGMA LEVEL
+    # The estimate is near normal as a sigma level, not as a yield: a yield
+    # near 1 hides how little a few samples know about the tail. Each figure's
+    # mean and spread is moved alone; the error of the correlation is left out.
+    variance = 0.0
+    for index in range(len(limits)):
+        for kind, spread_of_estimate in (("mean", 1 / math.sqrt(count)), ("spread", 1 / math.sqrt(2 * (count - 1)))):
+            moved = []
+            for sign in (1, -1):
+                shifted_means, shifted_spreads = means.copy(), spreads.copy()
+                if kind == "mean":
+                    shifted_means[index] += sign * DIFFERENCE_STEP * spreads[index]
+                else:
+                    shifted_spreads[index] *= 1 + sign * DIFFERENCE_STEP
+                moved.append(_sigma_level(shifted_means, shifted_spreads, correlation, limits)[1])
+            slope = (moved[0] - moved[1]) / (2 * DIFFERENCE_STEP)
+            variance += (slope * spread_of_estimate) ** 2
+    level_error = math.sqrt(variance)
+
+    passed = sum(passes(sample, limits) for sample in samples)
+    beta_mean, beta_low, beta_high = beta_posterior(passed, count - passed)
+    names = [limit.figure for limit in limits]
+    return Estimate(count, passed, dict(zip(names, means)), dict(zip(names, raw)), value,
+                    level_error * float(stats.norm.pdf(level)), level, level_error, beta_mean, beta_low, beta_high)
+
+
+# BUDGET
+def check_budget(candidates, initial, step, total):
+    if candidates < 1:
+        raise ValueError("the search needs at least one candidate")
+    if initial < 2:
+        raise ValueError(f"n0 = {initial}: a yield estimate needs at least 2 samples a candidate")
+    if step < 1:
+        raise ValueError(f"delta = {step}: each round must add at least one sample")
+    if candidates * initial > total:
+        raise ValueError(f"K*n0 = {candidates}*{initial} = {candidates * initial} samples exceed the budget T = {total}")
+
+
+def _largest_remainders(shares, count):
+    whole = np.floor(shares).astype(int)
+    left = count - int(whole.sum())
+    order = sorted(range(len(shares)), key=lambda index: (-(shares[index] - whole[index]), index))
+    for index in order[:left]:
+        whole[index] += 1
+    return whole
+
+
+def allocate(estimates, errors, counts, new):
+    """New samples for each candidate by Algorithm 1 of the OCBA reference, adding up to exactly new.
+
+    The search passes sigma levels and their standard errors. The spread of one
+    sample is the standard error times sqrt(n). The gap to the best is floored
+    at the standard error of the difference, so a tie spends evenly.
+    """
+    estimates, errors, counts = (np.asarray(values, dtype=float) for values in (estimates, errors, counts))
+    size = len(estimates)
+    if size == 1:
+        return [new]
+    spreads = np.maximum(errors * np.sqrt(counts), TINY)
+    best = int(np.argmax(estimates))
+    others = [index for index in range(size) if index != best]
+    weights = np.zeros(size)
+    for index in others:
+        gap = max(estimates[best] - estimates[index], math.hypot(errors[best], errors[index]), TINY)
+        weights[index] = (spreads[index] / gap) ** 2
+    weights[best] = spreads[best] * math.sqrt(sum(weights[index] ** 2 / spreads[index] ** 2 for index in others))
+    targets = (counts.sum() + new) * weights / weights.sum()
+    wanted = np.maximum(targets - counts, 0)
+    return [int(value) for value in _largest_remainders(new * wanted / wanted.sum(), new)]
+
+
+def allocate_equally(counts, new):
+    """New samples spread evenly, to the candidates with the fewest samples first."""
+    counts = np.asarray(counts, dtype=float)
+    targets = (counts.sum() + new) / len(counts) * np.ones(len(counts))
+    wanted = np.maximum(targets - counts, 0)
+    return [int(value) for value in _largest_remainders(new * wanted / wanted.sum(), new)]
+
+
+# SELECTION
+def probability_best(estimates, errors):
+    """Share of fixed-seed normal draws in which each candidate is the highest; a drawn tie is split."""
+    estimates, errors = np.asarray(estimates, dtype=float), np.asarray(errors, dtype=float)
+    draws = np.random.default_rng(BEST_SEED).standard_normal((BEST_DRAWS, len(estimates)))
+    values = estimates + draws * errors
+    top = values == values.max(axis=1, keepdims=True)
+    return (top / top.sum(axis=1, keepdims=True)).mean(axis=0)

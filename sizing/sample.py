@@ -1,0 +1,154 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import ocba
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+CONFIGURATION = ROOT / "signoff" / "laibex.toml"
+LEAF_CELLS = ("laibex_ota", "laibex_bias", "laibex_pseudores", "laibex_input_cap")
+FIGURE_DECKS = {"gain_db": "ac", "vn_uvrms": "noise", "pm_deg": "loop"}
+START_LINES = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|simulation\(s\) aborted|Timestep too small|"
+                   r"Unable to open input file|^Undefined parameter|no such command")
+FAILED_MEASURE = re.compile(r"^\s*(?:Error: measure\s+(\w+)|\.?meas\w*\s+\w+\s+(\w+)\s.*failed!)", re.I)
+
+
+class SampleError(Exception):
+    pass
+
+
+# DECKS
+def flatten(path, seen=()):
+    """A deck's lines with its includes written out. Includes of the leaf cells are dropped."""
+    path = Path(path).resolve()
+    if path in seen:
+        raise SampleError(f"{path} includes itself")
+    if not path.exists():
+        raise SampleError(f"cannot read {path}")
+    lines = []
+    for line in path.read_text().split("\n"):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".include":
+            target = Path(words[1].strip("\"'"))
+            if target.stem in LEAF_CELLS:
+                continue
+            lines += flatten(target if target.is_absolute() else path.parent / target, (*seen, path))
+        else:
+            lines.append(line)
+    return lines
+
+
+def build_deck(bench, header, netlist):
+    lines = flatten(bench)
+    body = lines[1:] if lines else []
+    return "\n".join([lines[0] if lines else f"* {Path(bench).stem}", f".include {Path(header).resolve()}",
+                      f".include {Path(netlist).resolve()}", *body]) + "\n"
+
+
+def start_lines(configuration=CONFIGURATION):
+    """The start-up file of each run, with the sign-off configuration's own init lines when it exists."""
+    lines = list(START_LINES)
+    if Path(configuration).exists():
+        with open(configuration, "rb") as handle:
+            lines += [str(line) for line in tomllib.load(handle).get("spice", {}).get("init", [])]
+    return lines
+
+
+# RUNS
+def parse_values(text):
+    values = {}
+    for line in text.split("\n"):
+        match = VALUE.match(line)
+        if match:
+            values[match[1].lower()] = match[2]
+    return values
+
+
+def run_deck(name, benches, header, netlist, folder, init_lines):
+    where = Path(folder) / name
+    where.mkdir(parents=True, exist_ok=True)
+    (where / ".spiceinit").write_text("\n".join(init_lines) + "\n")
+    deck = where / f"{name}.sp"
+    deck.write_text(build_deck(Path(benches) / f"{name}.sp", header, netlist))
+    environment = dict(os.environ, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
+    # The start-up file in the run folder is read ahead of $SPICE_USERINIT_DIR.
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=where, env=environment, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (where / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise SampleError(f"ngspice failed on the {name} deck (exit {done.returncode}); see {where / (name + '.log')}")
+    failed = failed_measures(log)
+    for line in log.split("\n"):
+        if ERROR.search(line) and not FAILED_MEASURE.match(line) and not _follows_failure(line, failed):
+            raise SampleError(f"ngspice reported an error in the {name} deck: {line.strip()}; see {where / (name + '.log')}")
+    values = parse_values(done.stdout)
+    return {key: "failed" if key in failed else value for key, value in values.items()} | {key: "failed" for key in failed}
+
+
+def failed_measures(log):
+    """Names of the measures that failed. Only a failed figure of the sample voids it."""
+    return {(match[1] or match[2]).lower() for match in map(FAILED_MEASURE.match, log.split("\n")) if match}
+
+
+def _follows_failure(line, failed):
+    match = re.match(r"^\s*Error:\s*&?(\w+): no such variable", line)
+    return bool(match) and match[1].lower() in failed
+
+
+def measure(header, netlist, folder, benches=BENCHES, configuration=CONFIGURATION, limits=None):
+    limits = limits or ocba.load_limits()
+    init_lines = start_lines(configuration)
+    results = {deck: run_deck(deck, benches, header, netlist, folder, init_lines) for deck in dict.fromkeys(FIGURE_DECKS.values())}
+    figures = {}
+    for figure, deck in FIGURE_DECKS.items():
+        if figure not in results[deck]:
+            raise SampleError(f"the {deck} deck printed no {figure}")
+        try:
+            figures[figure] = float(results[deck][figure])
+        except ValueError:
+            raise SampleError(f"the {deck} deck printed {figure} = {results[deck][figure]}, not a number"
+                              " (a failed measure prints as failed)") from None
+        if not math.isfinite(figures[figure]):
+            raise SampleError(f"the {deck} deck printed {figure} = {results[deck][figure]}, not a finite number")
+    return figures
+
+
+def report(figures, limits):
+    lines = [f"{name} = {value:.6g}" for name, value in figures.items()]
+    margins = ocba.margins_of(figures, limits)
+    lines += [f"margin_{name} = {value:.6g}" for name, value in margins.items()]
+    lines.append(f"pass = {int(all(value >= 0 for value in margins.values()))}")
+    return "\n".join(lines)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="One mismatch sample of gain, noise and phase margin.")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--benches", default=BENCHES)
+    options = parser.parse_args(arguments)
+    for key in ("header", "netlist", "dir"):
+        if not getattr(options, key):
+            parser.error(f"--{key} or $SIGNOFF_{key.upper()} is needed")
+    limits = ocba.load_limits()
+    try:
+        figures = measure(options.header, options.netlist, options.dir, options.benches, limits=limits)
+    except SampleError as error:
+        print(f"sample.py: {error}", file=sys.stderr)
+        return 1
+    print(report(figures, limits))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,86 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import tone  # noqa: E402
+
+FREQUENCY = 1e3
+
+
+def record(periods=6, points=1000):
+    return numpy.linspace(0, periods/FREQUENCY, periods*points + 1)
+
+
+def write_wave(path, time, *columns):
+    table = numpy.column_stack([value for column in columns for value in (time, column)])
+    numpy.savetxt(path, table)
+
+
+def test_thd_of_known_harmonics():
+    time = record()
+    phase = 2*math.pi*FREQUENCY*time
+    clean = 0.5*numpy.sin(phase) + 0.65
+    assert tone.thd_percent(time, clean, FREQUENCY) < 1e-6
+    second = clean + 0.005*numpy.sin(2*phase + 0.3)
+    assert tone.thd_percent(time, second, FREQUENCY) == pytest.approx(1.0, rel=1e-3)
+    third = clean + 0.004*numpy.cos(3*phase) + 0.003*numpy.sin(5*phase)
+    assert tone.thd_percent(time, third, FREQUENCY) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_peak_to_peak_and_gain():
+    time = record()
+    phase = 2*math.pi*FREQUENCY*time
+    differential = 1e-3*numpy.sin(phase)
+    output = 0.65 - 0.1*numpy.sin(phase)
+    assert tone.peak_to_peak(time, output, FREQUENCY) == pytest.approx(0.2, rel=1e-4)
+    assert tone.gain_db(time, output, differential, FREQUENCY) == pytest.approx(40.0, abs=1e-3)
+    assert tone.gain_db(time, differential, output, FREQUENCY) == pytest.approx(-40.0, abs=1e-3)
+
+
+def test_only_the_last_periods_count():
+    time = record()
+    phase = 2*math.pi*FREQUENCY*time
+    settling = numpy.where(time < 3/FREQUENCY, 0.2*numpy.sin(3*phase), 0)
+    value = 0.5*numpy.sin(phase) + settling
+    assert tone.thd_percent(time, value, FREQUENCY, periods=2) < 1e-6
+
+
+def test_short_record_fails():
+    time = record(periods=1)
+    with pytest.raises(ValueError):
+        tone.thd_percent(time, numpy.sin(2*math.pi*FREQUENCY*time), FREQUENCY, periods=2)
+
+
+def test_missing_and_garbled_waveforms_fail(tmp_path):
+    with pytest.raises(ValueError):
+        tone.read_wave(tmp_path/"absent.txt")
+    garbled = tmp_path/"garbled.txt"
+    garbled.write_text("0 0.1\n1e-6 nan\n" + "x y\n"*20)
+    with pytest.raises(ValueError):
+        tone.read_wave(garbled)
+    odd = tmp_path/"odd.txt"
+    numpy.savetxt(odd, numpy.ones((40, 3)))
+    with pytest.raises(ValueError):
+        tone.read_wave(odd)
+
+
+def test_command_prints_figures_and_fails_on_missing_file(tmp_path):
+    time = record()
+    phase = 2*math.pi*FREQUENCY*time
+    write_wave(tmp_path/"thd_wave.txt", time, 0.65 + 0.5*numpy.sin(phase) + 0.0025*numpy.sin(2*phase),
+               numpy.zeros_like(time), numpy.zeros_like(time))
+    script = Path(tone.__file__)
+    done = subprocess.run([sys.executable, script, "thd"], env={"SIGNOFF_DIR": str(tmp_path)},
+                          capture_output=True, text=True, check=True)
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(figures["thd_pct"]) == pytest.approx(0.5, rel=1e-3)
+    assert float(figures["vout_vpp"]) == pytest.approx(1.0, rel=1e-2)
+    failed = subprocess.run([sys.executable, script, "gain"], env={"SIGNOFF_DIR": str(tmp_path)},
+                            capture_output=True, text=True)
+    assert failed.returncode != 0
+    assert "function_wave.txt" in failed.stderr
