@@ -44,7 +44,9 @@ option gmin=1e-17
 ac dec 20 1u 1k
 let gain_gmin = db(v(out)/(v(sig_p) - v(sig_n)))
 meas ac f_low_gmin_hz when gain_gmin=$corner_level rise=1
-let f_low_gmin_pct = 100*abs(f_low_gmin_hz/$f_low_hz - 1)
+* Signed: a rise means gmin was hiding a higher corner, a fall means the
+* figure at the working gmin is conservative.
+let f_low_gmin_pct = 100*(f_low_gmin_hz/$f_low_hz - 1)
 echo "f_low_gmin_hz = $&f_low_gmin_hz"
 echo "f_low_gmin_pct = $&f_low_gmin_pct"
 .endc

@@ -16,7 +16,8 @@ xfixture sig_p sig_n inp inn vcm_source vcm out 0 laibex_fixture
 xdut inp inn out vcm vdd 0 laibex_channel
 
 .control
-option reltol=1e-5
+* Keep the default reltol: a tighter one fails the operating point at ss_cold,
+* where the strings are near 1/gmin.
 op
 let idd_ua = -i(vdd)*1e6
 let sum_offset_mv = (v(xdut.sum_p) - v(vcm))*1e3

@@ -50,7 +50,10 @@ echo "output_quiescent_ua = $&output_quiescent_ua"
 set tail_rest = "$&i(vtail)"
 
 * COMMON-MODE SWEEP
-dc vvcm 0.65 1.6 0.002
+* The strings near 1/gmin at ss_cold need more iterations a step, and the
+* sweep stops short of the rail, where the pair turns off and no step converges.
+option itl2=500
+dc vvcm 0.65 1.1 0.002
 let tail_ratio = i(vtail)/$tail_rest
 meas dc vcm_limit when tail_ratio=0.99 fall=1
 let tail_mv = (vcm_limit - 0.65)*1e3

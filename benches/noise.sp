@@ -16,11 +16,12 @@ xfixture sig_p sig_n inp inn vcm_source vcm out 0 laibex_fixture noisy=0
 xdut inp inn out vcm vdd 0 laibex_channel
 
 * STRING REPLICA
-* A copy of one pseudo-resistor string with 1 mV across it gives the string
-* resistance at this corner, for the hand term of the junction shot noise.
+* The wells are driven, so each summing node sees only the first device of its
+* string. A copy with every well on its driven end and 1 mV across gives that
+* device's resistance at this corner, for the hand term of the junction noise.
 Vstring string_a string_b 1m
 Vstring_ref string_b 0 0.65
-xstring string_a string_b 0 laibex_pseudores
+xstring string_a string_b string_b string_b string_b string_b 0 laibex_pseudores
 
 * UNIT CAPACITOR REPLICA
 Vunit unit_top 0 dc 0 ac 1
@@ -31,13 +32,13 @@ op
 let idd_ua = -i(vdd)*1e6
 let sum_offset_mv = (v(xdut.sum_p) - v(vcm))*1e3
 let out_offset_mv = (v(out) - v(vcm))*1e3
-let r_string = 1e-3/abs(i(vstring))
+let r_junction = 1e-3/abs(i(vstring))
 echo "idd_ua = $&idd_ua"
 echo "sum_offset_mv = $&sum_offset_mv"
 echo "out_offset_mv = $&out_offset_mv"
-let r_string_tohm = r_string/1e12
-echo "r_string_tohm = $&r_string_tohm"
-set r_string = "$&r_string"
+let r_junction_tohm = r_junction/1e12
+echo "r_junction_tohm = $&r_junction_tohm"
+set r_junction = "$&r_junction"
 
 ac lin 1 1k 1k
 let c_unit = abs(i(vunit))/(2*pi*1e3)
@@ -53,12 +54,13 @@ print all
 
 * STRING SHOT NOISE
 * BSIM4 leaves the junction shot noise of the strings out of .noise. Near zero
-* bias each string is a resistor R with 4kTR of noise across C2. Referred to the
-* input through the band-pass gain, as inoise is, that is 4kT/(R w^2 C1^2) a
-* string, with C1 = 100 units. Two strings add in power.
+* bias the first device of a string is a resistor r with 4kT/r of noise current
+* into its summing node. Referred to the input through the band-pass gain, as
+* inoise is, that is 4kT/(r w^2 C1^2) a string, with C1 = 100 units. Two
+* strings add in power.
 let kt = 1.380649e-23*(273.15 + $temp)
 let c_input = 100*$c_unit
-let vn_strings = sqrt(2*4*kt*(1/0.5 - 1/1e3)/(4*pi^2*$r_string*c_input^2))
+let vn_strings = sqrt(2*4*kt*(1/0.5 - 1/1e3)/(4*pi^2*$r_junction*c_input^2))
 let vn_strings_uvrms = vn_strings*1e6
 echo "vn_strings_uvrms = $&vn_strings_uvrms"
 let vn_uvrms = sqrt(vn_sim_uvrms^2 + vn_strings_uvrms^2)

@@ -12,6 +12,11 @@ XM4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=4 nf=1 ad=1.16 as=1.16
 * about 55 kOhm, 1 uA a branch at tt
 XR1 degeneration vss vss sky130_fd_pr__res_high_po_0p35 l=55
 
+* DECOUPLING
+* About 3.3 pF holds nbias against supply and substrate steps and filters the
+* core's noise. The core cannot lift it from leakage, so the start-up must.
+XC1 nbias vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
 * OUTPUT MIRROR
 * copy of M1, sinks 1 uA
 XM5 iref nbias vss vss sky130_fd_pr__nfet_01v8 l=4 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16

@@ -1,9 +1,11 @@
-.subckt laibex_pseudores a b vss
+.subckt laibex_pseudores a b well1 well2 well3 well4 vss
 
 * SERIES ELEMENTS
-* Each element is two back-to-back pfet_01v8 with gate tied to drain and one
-* shared well tied to the middle node. Minimum width and 1.42 um of p+
-* perimeter a device, because the junctions set the resistance.
+* Each element is two back-to-back pfet_01v8 with gate tied to drain, and the
+* middle node is the element's well. The wells are driven from outside, so
+* their leakage to the substrate bypasses the string. Minimum width and
+* 1.42 um of p+ perimeter a device, because the junction at a sets the
+* summing node's resistance and noise.
 XM1A a a well1 well1 sky130_fd_pr__pfet_01v8 l=2 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM1B node1 node1 well1 well1 sky130_fd_pr__pfet_01v8 l=2 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM2A node1 node1 well2 well2 sky130_fd_pr__pfet_01v8 l=2 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -15,11 +17,12 @@ XM4B b b well4 well4 sky130_fd_pr__pfet_01v8 l=2 w=0.42 nf=1 ad=0.1218 as=0.1218
 
 * WELLS TO SUBSTRATE
 * The kit has no card for the n-well to p-substrate junction, so the deep
-* n-well card stands in. Area and perimeter are estimated for one well of
-* about 5.2 x 1.0 um around an element's two devices and its tap.
-XD1 vss well1 sky130_fd_pr__model__parasitic__diode_ps2dn area=5.2 perim=12.4
-XD2 vss well2 sky130_fd_pr__model__parasitic__diode_ps2dn area=5.2 perim=12.4
-XD3 vss well3 sky130_fd_pr__model__parasitic__diode_ps2dn area=5.2 perim=12.4
-XD4 vss well4 sky130_fd_pr__model__parasitic__diode_ps2dn area=5.2 perim=12.4
+* n-well card stands in. Each well is estimated at 5.5 x 1.2 um: two devices
+* in series on a shared middle diffusion, its butted tap, and 0.18 um of
+* enclosure.
+XD1 vss well1 sky130_fd_pr__model__parasitic__diode_ps2dn area=6.6 perim=13.4
+XD2 vss well2 sky130_fd_pr__model__parasitic__diode_ps2dn area=6.6 perim=13.4
+XD3 vss well3 sky130_fd_pr__model__parasitic__diode_ps2dn area=6.6 perim=13.4
+XD4 vss well4 sky130_fd_pr__model__parasitic__diode_ps2dn area=6.6 perim=13.4
 
 .ends laibex_pseudores

@@ -1,25 +1,48 @@
 # Pseudo-resistor well leakage
 
-Each pseudo-resistor element is two back-to-back pfet_01v8 (W/L = 0.42/2, gate tied to drain) in one n-well tied to the element's middle node. The kit has no card for the n-well to p-substrate junction, so the deep n-well card (parasitic diode_ps2dn) stands in, sized for a well of about 5.2 um² and 12.4 um of perimeter. On that card the well leaks about 5 fA at 27 C and 1.5 pA at 70 C at 0.65 V, mostly through its perimeter.
+## What we found
 
-That leakage collapses the summing node at every corner. The string carries fA to pA with a small-signal resistance of 10^13 to 10^15 Ohm, so no string value can supply a well's leakage within 20 mV. Each well sits below the p+ junctions it contains and forward-biases them, and the leakage of the far wells pulls the undriven end of the string down to the substrate. The well card's saturation current is about six times that of the p+ junctions inside the well, and the two densities are close, so resizing the devices does not change this.
+In the first cut each pseudo-resistor element was two back-to-back pfet_01v8 (W/L = 0.42/2, gate tied to drain) in a floating n-well tied to the element's middle node. The kit has no card for the n-well to p-substrate junction, so the deep n-well card (parasitic diode_ps2dn) stands in. Each well leaks to the substrate about six times the saturation current of the p+ junctions inside it, while a floating-well string can pass only about one junction's saturation current. The far wells therefore pulled the undriven end of each string down to the substrate, and both summing nodes sat about 650 mV below VCM at every corner. Resizing the devices does not help, because the well and p+ current densities are close.
 
-Schematic figures from a plain ngspice op with gmin = 1e-15, one string with one end at 0.65 V and the other on 20.8 pF:
+## The fix
 
-| corner | end offset, mV | string resistance, both ends at 0.65 V, Ohm | same without the well diodes, Ohm |
-|---|---|---|---|
-| tt | −650 | 1.5e14 | 4.7e14 |
-| ss_cold | −650 (op not converged) | 4.9e15 | 1.9e15 (op not converged) |
-| ss_hot | −650 | 1.5e13 | 4.9e12 |
-| ff_hot | −650 | 6.3e12 | 4.9e12 |
+Every well is now driven from a low-impedance copy of the string's potentials, so its leakage bypasses the string. The four wells of laibex_pseudores are ports (well1 at the summing-node end).
 
-The resistance is the real part of the AC current at 1 uHz. A 1 mV DC step gave noise, because the currents lie below ngspice's default abstol. Without the well diodes the string alone clears the 0.91 TOhm floor at every corner.
+- The positive string runs from sum_p to vcm, so all four wells sit on vcm.
+- The negative string runs from sum_n to out. Its wells sit on the taps of a res_high_po divider between vcm and out, at vcm + f·(out − vcm) with f = 1/16, 1/8, 3/8 and 3/4 from the summing node out.
+- The summing node then sees one junction into a driven well, so its DC resistance is r_j/f1 for the negative side and r_j for the positive side, where r_j is the zero-bias resistance of the first device.
+- The divider is sixteen 500 kOhm units (w = 0.35, l = 500), 8 MOhm in all. That is 2,800 um² of poly body, about 7,000 um² once spacing and heads are added (an estimate until drawn).
 
-In the channel at tt with the schematic OTA, both summing nodes sit 650 mV below VCM, the output 634 mV below it, and the gain at 100 Hz is −55 dB. The channel does not work with this string.
+We chose f1 = 1/16 because f1 multiplies the OTA input offset at out by 1/f1, and sets how far a sustained tone moves the output mean through the first junction (about A²·f1/(4nVt), near 0.1 V at 70 C for 1 Vpp, a hand estimate that no run has checked yet). The larger fractions further along keep every interior element within three eighths of the output swing.
 
-## Variants tried outside the repository
+The OTA output resistance is about 3.8 MOhm, so the divider costs open-loop gain. The loop gain at 1 Hz from the loop bench at tt (schematic) was:
 
-- Without the well diodes (the leakage ignored), the channel gives 39.86 dB at 100 Hz, f_low of 1.6 mHz and f_high of 36.8 kHz at tt, and 39.90 dB, 0.18 Hz and 47.9 kHz at ff_hot. The tt operating point converges only with itl1 = 1000, and the ss_cold one does not converge at all.
-- All wells of a string tied to its driven end (vcm for the positive string, out for the negative one) hold every offset under 3 mV and give 39.77 to 39.80 dB, with f_low of 1.09 Hz at ss_hot and 1.42 Hz at ff_hot. At 1 Vpp and 1 kHz at ss_hot, THD is 0.38%, but the junction at sum_n forward-biases on the negative swing and pumps the output midpoint up to 0.92 V within 8 ms. We do not consider this variant usable.
+| divider total | loop gain at 1 Hz, dB | cost, dB |
+|---|---|---|
+| none | 46.1 | 0 |
+| 2 MOhm | 36.9 | 9.3 |
+| 4 MOhm | 40.3 | 5.8 |
+| 8 MOhm | 42.7 | 3.4 |
 
-Both the string and the offset need a change of plan, for example a well potential held by a low-impedance copy of the summing node. We have not tried that.
+The midband gain changes by less than 0.05 dB and THD at ss_hot by less than 0.01 % between 4 and 8 MOhm, so only the open-loop gain decides the value.
+
+## Results
+
+Schematic figures from `signoff sim signoff/laibex.toml BENCH --corner CORNER` with the files as they now stand.
+
+| corner | gain, dB | f_low, Hz | f_high, kHz | out offset, mV | PM, deg | noise, uVrms | string term, uVrms | r_j, TOhm |
+|---|---|---|---|---|---|---|---|---|
+| tt | 39.86 | 0.0008 | 36.7 | −23.5 | 84.6 | 2.41 | 0.26 | 58.7 |
+| ss_cold | 39.86 | 0.00006 | 27.8 | −20.9 | 85.4 | 2.42 | 0.07 | 659 |
+| ss_hot | 39.87 | 0.069 | 29.7 | −25.3 | 85.0 | 3.44 | 2.41 | 0.60 |
+| ff_hot | 39.89 | 0.089 | 47.7 | −36.1 | 83.9 | 4.09 | 3.14 | 0.60 |
+
+The summing-node offset stays under 0.08 mV at every corner. THD at 1.6 V is 0.081 % at tt, 0.121 % at ss_hot and 0.204 % at ff_hot, with the output within 0.4 % of 1.00 Vpp. PSRR is 65 to 72 dB. At ss_cold, f_low moves by 69 % when gmin drops to 1e-17, because r_j there is near 1/gmin. It stays far below 1 Hz either way.
+
+The noise bench's replica string has every well on its driven end and 1 mV across, so it reads r_j. In a scratch run that 1 mV reading agreed with the real part of the current at 1 uHz within 5 % at tt, ss_cold and ff_hot, so abstol does not hide the current.
+
+## Open points
+
+- The output offset is 16 times the schematic OTA's systematic input offset (1.3 to 2.3 mV), so it lies outside ±20 mV at tt, ss_hot and ff_hot. A smaller OTA offset or a larger f1 would bring it in.
+- At the hot corners the first junction of each string now sets the string noise. It is 3.1 uVrms at ff_hot, where the bench prints 4.09 uVrms in all. The p+ of that device is already the smallest the rules allow.
+- The operating point at ss_cold does not converge in the tighter decks (see the note on pseudo-resistor convergence).
