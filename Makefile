@@ -5,7 +5,7 @@ BENCH ?= ac
 CORNER ?= tt
 WORKERS ?= $(shell nproc)
 
-.PHONY: all build test signoff sim yield-search plots ci clean
+.PHONY: all build test signoff sim recovery yield-search plots ci clean
 
 all: build
 
@@ -29,6 +29,12 @@ signoff: build
 
 sim: build
 	signoff sim signoff/laibex.toml $(BENCH) --corner $(CORNER)
+
+# Electrode-step recovery, a record of up to 2e5 s at each corner
+recovery: build
+	for corner in tt ss_cold ss_hot ff_hot; do \
+		signoff sim signoff/laibex.toml recovery --corner $$corner || exit 1; \
+	done
 
 # YIELD SEARCH
 yield-search: build

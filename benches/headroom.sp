@@ -49,13 +49,28 @@ echo "pull_margin_mv = $&pull_margin_mv"
 echo "output_quiescent_ua = $&output_quiescent_ua"
 set tail_rest = "$&i(vtail)"
 
-* COMMON-MODE SWEEP
-* The strings near 1/gmin at ss_cold need more iterations a step, and the
-* sweep stops short of the rail, where the pair turns off and no step converges.
+* COMMON-MODE STEPS
+* VCM rises in 2 mV steps, each a fresh operating point, and stops at the
+* first step past a 1% fall. A DC sweep carried on towards the rail, where the
+* strings near 1/gmin at ss_cold fail to converge, and that voided the run.
 option itl2=500
-dc vvcm 0.65 1.1 0.002
-let tail_ratio = i(vtail)/$tail_rest
-meas dc vcm_limit when tail_ratio=0.99 fall=1
+set vcm_value = 0.65
+set ratio = 1
+while $ratio > 0.99
+  set last_vcm = $vcm_value
+  set last_ratio = $ratio
+  let next_vcm = $vcm_value + 0.002
+  set vcm_value = "$&next_vcm"
+  if $vcm_value > 1.2
+    echo "Error: the tail current did not fall by 1% below 1.2 V"
+    quit 1
+  end
+  alter vvcm dc = $vcm_value
+  op
+  let step_ratio = i(vtail)/$tail_rest
+  set ratio = "$&step_ratio"
+end
+let vcm_limit = $last_vcm + 0.002*($last_ratio - 0.99)/($last_ratio - $ratio)
 let tail_mv = (vcm_limit - 0.65)*1e3
 echo "tail_mv = $&tail_mv"
 .endc

@@ -26,6 +26,7 @@ INTEGRATION_SEED = 20260
 BEST_DRAWS = 20000
 BEST_SEED = 7
 DIFFERENCE_STEP = 1e-2
+# Ceiling of a level when no figure has a limit at all, and the clip of Phi^-1.
 SIGMA_LIMIT = 37.0
 FAILURE_FLOOR = 1e-11
 TINY = 1e-12
@@ -181,16 +182,34 @@ def _sigma_level(means, spreads, correlation, limits):
     """Yield and its sigma level Phi^-1(yield) under the joint normal fit.
 
     Below a failure rate of 1e-11 the yield's own digits run out, so the
-    failure rate is taken as the sum of the single tails there. That sum
-    ignores overlaps, which are of second order that far out.
+    failure rate is taken as the sum of the single tails there, in logarithms.
+    That sum ignores overlaps, which are of second order that far out. Every
+    tail is kept in logarithms, so candidates tens of sigma from every limit
+    still rank by their sigma level instead of tying at a ceiling.
     """
     lower, upper = _bounds(means, spreads, limits)
     value = box_probability(lower, upper, correlation)
     if value < 1 - FAILURE_FLOOR:
         return value, float(np.clip(special.ndtri(value), -SIGMA_LIMIT, SIGMA_LIMIT))
-    failure = float(np.sum(special.ndtr(lower)) + np.sum(special.ndtr(-upper)))
-    level = SIGMA_LIMIT if failure <= 0 else float(min(-special.ndtri(failure), SIGMA_LIMIT))
-    return 1 - failure, level
+    tails = np.concatenate([special.log_ndtr(lower[np.isfinite(lower)]), special.log_ndtr(-upper[np.isfinite(upper)])])
+    if len(tails) == 0:
+        return 1.0, SIGMA_LIMIT
+    log_failure = float(special.logsumexp(tails))
+    return 1 - math.exp(log_failure), _level_of_log_tail(log_failure)
+
+
+def _level_of_log_tail(log_failure):
+    """The z with log Phi(-z) = log_failure, by bisection, for failure rates below double precision too."""
+    low, high = 0.0, 1.0
+    while special.log_ndtr(-high) > log_failure:
+        low, high = high, 2 * high
+    for _ in range(200):
+        middle = (low + high) / 2
+        if special.log_ndtr(-middle) > log_failure:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
 
 
 def beta_posterior(passed, failed):

@@ -231,3 +231,21 @@ def test_probability_best_in_both_orders(order):
 
 def test_probability_best_splits_a_certain_tie():
     assert list(ocba.probability_best([2.5, 2.5], [0.0, 0.0])) == [0.5, 0.5]
+
+
+# FAR TAILS
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_candidates_far_beyond_the_floor_still_rank(order):
+    # Gain 0.36 dB above its lower limit with sd 0.006 dB (60 sigma) against
+    # sd 0.0045 dB (80 sigma); noise and phase margin far off in both.
+    rng = np.random.default_rng(5)
+    base = rng.standard_normal((40, 3))
+    base = (base - base.mean(axis=0)) / base.std(axis=0, ddof=1)
+    made = []
+    for spread in (0.006, 0.0045):
+        made.append([figures(39.86 + spread * row[0], 2.4 + 0.02 * row[1], 84.6 + 0.1 * row[2]) for row in base])
+    first, second = (ocba.estimate(made[index], LIMITS) for index in order)
+    levels = {order[0]: first.sigma_level, order[1]: second.sigma_level}
+    assert levels[0] == pytest.approx(60, rel=1e-3)
+    assert levels[1] == pytest.approx(80, rel=1e-3)
+    assert first.yield_estimate == second.yield_estimate == 1.0

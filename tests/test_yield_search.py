@@ -22,9 +22,10 @@ def read_record(path):
 
 
 @pytest.mark.simulation
-@pytest.mark.skipif(not all(path.exists() for path in NEEDED) or shutil.which("ngspice") is None,
-                    reason="the circuits, benches or candidates of the real search are not all present yet")
 def test_two_candidate_search():
+    missing = [str(path) for path in NEEDED if not path.exists()]
+    assert not missing, f"the real search needs {missing}"
+    assert shutil.which("ngspice"), "the real search needs ngspice"
     names = list(netlist.load_candidates(ROOT / "sizing" / "candidates.toml"))[:2]
     out = ROOT / "build" / "sizing" / "ci_record.csv"
     command = ["python3", "sizing/search.py", "--n0", "3", "--delta", "2", "--budget", "12",
@@ -40,7 +41,6 @@ def test_two_candidate_search():
     assert len({row["seed"] for row in samples}) == 12
 
 
-@pytest.mark.skipif(not RECORD.exists(), reason="sizing/record.csv has not been written by a full search yet")
 def test_ota_carries_the_winner_sizes():
     _, rows = read_record(RECORD)
     winners = [row["candidate"] for row in rows if row["winner"] == "1"]
