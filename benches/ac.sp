@@ -38,6 +38,8 @@ echo "gain_db = $&gain_db"
 echo "gain_peak_db = $&gain_peak_db"
 echo "f_low_hz = $&f_low_hz"
 echo "f_high_hz = $&f_high_hz"
+* for the datasheet plots
+wrdata ac_gain.txt gain
 
 * Rerun the low end at a hundredth of the gmin, so a corner set by gmin shows.
 option gmin=1e-17

@@ -53,5 +53,7 @@ let pm_deg = 180 + phase_cross
 echo "loop_100hz_db = $&loop_100hz_db"
 echo "f_cross_hz = $&f_cross_hz"
 echo "pm_deg = $&pm_deg"
+* for the datasheet plots
+wrdata loop_gain.txt loop_db loop_phase
 .endc
 .end

@@ -106,3 +106,114 @@ Findings on the plan
      - Minor
      - C_in + C_par of at most 1.5 pF and a string floor of 0.91 TOhm.
      - ac bench at ff_hot.
+
+Second reading of the plan
+--------------------------
+
+Each case was run in the shortest simulation that shows it, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - After power-up or a 300 mV electrode step the output rails, and the
+       strings are the only path that discharges C1. Held: after a 300 mV
+       step on one electrode the output is back within 50 mV of vcm after
+       10.8 s at ff_hot, 14.9 s at ss_hot, 1,178 s at tt and 18,882 s at
+       ss_cold.
+     - Blocks use after electrode attachment
+     - Not fixed yet. A reset input with low-leakage switches that settle both
+       summing nodes is needed, with a recovery row at 0 and 70 C.
+     - benches/recovery.sp (make recovery); listed as open in signoff/pending.
+   * - R2
+     - Each floating well of the string leaks to the substrate several times
+       the saturation current of the p+ junctions inside it, so the string
+       cannot hold the summing node. Held: with the deep n-well card standing
+       in for the well junction, both summing nodes sat 650 mV below vcm at
+       every corner and the channel gave -55 dB.
+     - Blocks rows
+     - Every well is driven from a low-impedance copy of the string's
+       potentials: vcm for the positive string, taps of a res_high_po divider
+       between vcm and out for the negative one (see A3 below). Every string
+       carries an explicit well diode.
+     - summing-offset rows of our own (within 20 mV) on every bench at every
+       corner; the worst is 0.08 mV.
+   * - R3
+     - The noise row judged the .noise figure alone, without the strings'
+       junction noise, so it could pass above 6 uVrms.
+     - Costs the truth of a figure
+     - vn_uvrms is now the root sum of squares of the .noise figure and the
+       hand term of the strings, from the first junction's resistance read at
+       the same corner. The yield samples take the same figure from the same
+       deck.
+     - noise row at every corner (the string term is 3.14 uVrms of 3.97 at
+       ff_hot).
+   * - R4
+     - A sustained 1 Vpp tone rectifies in a string junction and moves the
+       output mean after the THD bench has ended.
+     - Margin
+     - The well capacitance is now modelled by the well diodes. With driven
+       wells only the first junction of the negative string rectifies, at
+       1/16 of the swing, so the hand estimate of the shift is about 0.1 V
+       upwards at 70 C, inside the output stage's margins at 1.6 V. No run
+       has yet measured THD after the mean has settled.
+     - listed as open in signoff/pending.
+   * - R5
+     - The yield estimated from the worst normalised margin ranks a candidate
+       with a fixed margin above a better one with a single spread margin.
+     - Defeats the search
+     - Each figure gets its own normal fit, gain with both limits, and the
+       search takes the joint pass probability.
+     - tests/test_ocba.py runs the review's pair in both orders.
+
+Changes of the architecture since the plan
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - A1
+     - A plain NMOS mirror load gave 6.8 uVrms of input noise at tt, its
+       flicker noise three times the lvt pair's.
+     - Blocks the noise row
+     - About 25 kOhm of res_high_po degenerates each side of the load.
+       Keeping the drop near 0.1 V leaves the pair its V_SD at ff_hot.
+     - noise row at every corner.
+   * - A2
+     - A pull device at the load's current density left triode at the
+       0.15 V end of the swing (THD 0.24% at ss_hot).
+     - Margin
+     - The pull is sized for weak inversion. Its current follows the push
+       copy through the loop.
+     - thd row at every corner; headroom bench prints pull_margin_mv.
+   * - A3
+     - The fix of R2 changes the strings: laibex_pseudores brings its four
+       wells out as ports, and an 8 MOhm divider from vcm to out drives the
+       negative string's wells at 1/16, 1/8, 3/8 and 3/4 of the output. The
+       summing node then sees r_j/f1, the OTA offset reaches the output 16
+       times, the divider costs about 3.4 dB of open-loop gain, and the first
+       junction's noise, 4kT/r_j, sets the strings' noise.
+     - Changes three blocks
+     - Accepted with the costs named. The output rests 14 to 24 mV below vcm.
+       The noise at ff_hot is 3.97 uVrms against the plan's 3.3 target.
+     - output-offset rows of our own (within 60 mV); noise row.
+   * - A4
+     - Without a capacitor on the bias line, the beta multiplier started from
+       leakage in 10 to 84 us even without its injector, so a missing
+       start-up passed the start-up row.
+     - Hides a failure
+     - A 3.3 pF MIM decouples nbias against supply and substrate steps and
+       filters the reference. The core cannot lift it from leakage.
+     - startup row at every corner at 0 and 70 C; planted fault no_startup.

@@ -28,21 +28,21 @@ The midband gain changes by less than 0.05 dB and THD at ss_hot by less than 0.0
 
 ## Results
 
-Schematic figures from `signoff sim signoff/laibex.toml BENCH --corner CORNER` with the files as they now stand.
+Schematic figures from `make signoff` (`signoff run signoff/laibex.toml`), with the sizing that the yield search chose for the OTA.
 
-| corner | gain, dB | f_low, Hz | f_high, kHz | out offset, mV | PM, deg | noise, uVrms | string term, uVrms | r_j, TOhm |
-|---|---|---|---|---|---|---|---|---|
-| tt | 39.86 | 0.0008 | 36.7 | −23.5 | 84.6 | 2.41 | 0.26 | 58.7 |
-| ss_cold | 39.86 | 0.00006 | 27.8 | −20.9 | 85.4 | 2.42 | 0.07 | 659 |
-| ss_hot | 39.87 | 0.069 | 29.7 | −25.3 | 85.0 | 3.44 | 2.41 | 0.60 |
-| ff_hot | 39.89 | 0.089 | 47.7 | −36.1 | 83.9 | 4.09 | 3.14 | 0.60 |
+| corner | gain, dB | f_low, Hz | out offset, mV | noise, uVrms | string term, uVrms | r_j, TOhm |
+|---|---|---|---|---|---|---|
+| tt | 39.88 | 0.0008 | −15.2 | 2.30 | 0.26 | 58.7 |
+| ss_cold | 39.88 | 0.00006 | −14.2 | 2.29 | 0.07 | 659 |
+| ss_hot | 39.89 | 0.069 | −16.5 | 3.39 | 2.41 | 0.60 |
+| ff_hot | 39.90 | 0.090 | −24.0 | 3.97 | 3.14 | 0.60 |
 
-The summing-node offset stays under 0.08 mV at every corner. THD at 1.6 V is 0.081 % at tt, 0.121 % at ss_hot and 0.204 % at ff_hot, with the output within 0.4 % of 1.00 Vpp. PSRR is 65 to 72 dB. At ss_cold, f_low moves by 69 % when gmin drops to 1e-17, because r_j there is near 1/gmin. It stays far below 1 Hz either way.
+The summing-node offset stays under 0.08 mV at every corner. At ss_cold, f_low falls by 69% when gmin drops to 1e-17, because r_j there is near 1/gmin, so the figure at the working gmin errs high.
 
-The noise bench's replica string has every well on its driven end and 1 mV across, so it reads r_j. In a scratch run that 1 mV reading agreed with the real part of the current at 1 uHz within 5 % at tt, ss_cold and ff_hot, so abstol does not hide the current.
+The noise bench's replica string has every well on its driven end and 1 mV across, so it reads r_j. In a scratch run that 1 mV reading agreed with the real part of the current at 1 uHz within 5% at tt, ss_cold and ff_hot, so abstol does not hide the current.
 
 ## Open points
 
-- The output offset is 16 times the schematic OTA's systematic input offset (1.3 to 2.3 mV), so it lies outside ±20 mV at tt, ss_hot and ff_hot. A smaller OTA offset or a larger f1 would bring it in.
-- At the hot corners the first junction of each string now sets the string noise. It is 3.1 uVrms at ff_hot, where the bench prints 4.09 uVrms in all. The p+ of that device is already the smallest the rules allow.
-- The operating point at ss_cold does not converge in the tighter decks (see the note on pseudo-resistor convergence).
+- The output rests 14 to 24 mV below vcm, 16 times the OTA's systematic input offset. Rows of our own hold it within 60 mV on every bench.
+- At the hot corners the first junction of each string sets the strings' noise, 3.1 uVrms of 3.97 uVrms at ff_hot. Its p+ is already the smallest the rules allow.
+- The rectified shift of a sustained tone has only the hand estimate.
