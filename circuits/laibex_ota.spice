@@ -40,4 +40,13 @@ XM10 out stage1 vss vss sky130_fd_pr__nfet_01v8 l=8 w=32 nf=4 ad=4.64 as=6.96 pd
 * about 3 pF, top plate on stage1 and bottom plate on the driven output
 XCC stage1 out sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 
+* ESTIMATED WIRE LOADS
+* Estimates until the block is drawn; the extracted netlist replaces them.
+Cwire_tail tail vss 10f
+Cwire_mirror mirror vss 5f
+Cwire_stage1 stage1 vss 5f
+Cwire_push push vss 3f
+Cwire_out out vss 10f
+Cwire_iref iref vss 10f
+
 .ends laibex_ota

@@ -37,7 +37,7 @@ Every figure here comes from the schematic; no block is drawn yet and the Verilo
 | input-referred PSRR at 1 kHz, dB | ≥ 60 | 75.9 | 75.0 | 74.4 | 68.6 |
 | supply current, uA | < 20 at tt | 15.2 | 12.0 | 14.4 | 19.9 |
 | tail headroom at 1.6 V, mV | ≥ 50 | 127.8 | 73.4 | 124.8 | 197.4 |
-| start-up after a 10 us ramp at 0 and 70 C, us | ≤ 100 | 10.0, 8.5 | 9.3, 9.3 | 9.3, 9.3 | 10.0, 6.7 |
+| start-up after a 10 us ramp at 0 and 70 C, us | ≤ 100 | 10.0, 8.4 | 9.4, 8.3 | 9.4, 8.3 | 7.3, 7.9 |
 | tone gain over a 300 mV electrode offset, transient, dB | 39.5 to 40.5 | 39.88 | 39.88 | 39.88 | 39.89 |
 
 The supply current at ss_cold, ss_hot and ff_hot is the operating point of the ac bench; the row itself holds only at tt, from a transient. The start-up figures are the ss corner at 0 C and 70 C for both ss_cold and ss_hot, because the row sets the temperature.
