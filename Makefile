@@ -18,7 +18,7 @@ build/circuits/laibex_input_cap.spice: circuits/input_cap.py
 
 # TESTS
 test: build
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rP tests
 
 # SIGN-OFF
 signoff: build

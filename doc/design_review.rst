@@ -125,8 +125,8 @@ Each case was run in the shortest simulation that shows it, on the schematic.
      - After power-up or a 300 mV electrode step the output rails, and the
        strings are the only path that discharges C1. Held: after a 300 mV
        step on one electrode the output is back within 50 mV of vcm after
-       10.8 s at ff_hot, 14.9 s at ss_hot, 1,178 s at tt and 18,882 s at
-       ss_cold.
+       10.6 s at ff_hot, 15.0 s at ss_hot, 1,199 s at tt and 18,890 s at
+       ss_cold. The power-up case was not run.
      - Blocks use after electrode attachment
      - Not fixed yet. A reset input with low-leakage switches that settle both
        summing nodes is needed, with a recovery row at 0 and 70 C.
@@ -158,12 +158,14 @@ Each case was run in the shortest simulation that shows it, on the schematic.
      - A sustained 1 Vpp tone rectifies in a string junction and moves the
        output mean after the THD bench has ended.
      - Margin
-     - The well capacitance is now modelled by the well diodes. With driven
-       wells only the first junction of the negative string rectifies, at
-       1/16 of the swing, so the hand estimate of the shift is about 0.1 V
-       upwards at 70 C, inside the output stage's margins at 1.6 V. No run
-       has yet measured THD after the mean has settled.
-     - listed as open in signoff/pending.
+     - The well capacitance is now modelled by the well diodes, and with the
+       wells driven only the first junction of the negative string
+       rectifies, at 1/16 of the swing. Held in part: after 12 s of tone at
+       1.6 V the mean has moved up by 76 mV at ss_hot and 77 mV at ff_hot,
+       inside the output stage's margins, and THD stays at 0.018% and
+       0.024%.
+     - thd_settled, a row of our own: THD after 12 s of tone at every corner
+       at 1.6 V, within the specification's 1%.
    * - R5
      - The yield estimated from the worst normalised margin ranks a candidate
        with a fixed margin above a better one with a single spread margin.
@@ -206,7 +208,7 @@ Changes of the architecture since the plan
        times, the divider costs about 3.4 dB of open-loop gain, and the first
        junction's noise, 4kT/r_j, sets the strings' noise.
      - Changes three blocks
-     - Accepted with the costs named. The output rests 14 to 24 mV below vcm.
+     - Accepted with the costs named. The output rests 13 to 24 mV below vcm.
        The noise at ff_hot is 3.97 uVrms against the plan's 3.3 target.
      - output-offset rows of our own (within 60 mV); noise row.
    * - A4

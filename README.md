@@ -29,6 +29,7 @@ All figures are from the schematic (no block is drawn yet), from `make signoff`,
 | upper -3 dB corner | > 5 kHz | 33.0 kHz | 25.9 kHz | ss_cold |
 | phase margin | ≥ 55° | 84.8° | 84.3° | ff_hot |
 | THD at 1 Vpp, 1 kHz, 1.6 V | < 1% | 0.052% | 0.112% | ff_hot |
+| THD after 12 s of the same tone (a row of our own) | < 1% | 0.093% | 0.093% | tt |
 | input-referred PSRR at 1 kHz | ≥ 60 dB | 75.9 dB | 68.6 dB | ff_hot |
 | supply current, whole channel | < 20 uA at tt | 15.2 uA | | |
 | tail headroom at 1.6 V | ≥ 50 mV | 127.8 mV | 73.4 mV | ss_cold |
@@ -38,7 +39,7 @@ All figures are from the schematic (no block is drawn yet), from `make signoff`,
 | yield on gain, noise and phase margin, 100 samples (stretch) | ≥ 99% | 100% | | |
 | Verilog-A model's f_high against the transistors | within 10% | not built | | |
 
-The sign-off ends SIGNOFF OPEN: every row above is met on the schematic except the model row, which waits for the model, and the stretch CMRR row. signoff/pending lists every open item with its reason.
+The sign-off ends SIGNOFF OPEN: every row above is met on the schematic except the model row, which waits for the model, and the stretch CMRR row. Rows of our own also bound every bench's supply current and offsets at every corner. signoff/pending lists every open item with its reason. The whole sign-off took 5 minutes on 8 cores.
 
 ## Setting up and running
 

@@ -34,6 +34,7 @@ Every figure here comes from the schematic; no block is drawn yet and the Verilo
 | upper -3 dB corner, kHz | > 5 | 33.0 | 25.9 | 26.7 | 41.5 |
 | phase margin, deg | ≥ 55 | 84.8 | 85.4 | 85.2 | 84.3 |
 | THD at 1 Vpp and 1 kHz, 1.6 V supply, % | < 1 | 0.052 | 0.039 | 0.075 | 0.112 |
+| THD after 12 s of the same tone, % | < 1 | 0.093 | 0.082 | 0.018 | 0.024 |
 | input-referred PSRR at 1 kHz, dB | ≥ 60 | 75.9 | 75.0 | 74.4 | 68.6 |
 | supply current, uA | < 20 at tt | 15.2 | 12.0 | 14.4 | 19.9 |
 | tail headroom at 1.6 V, mV | ≥ 50 | 127.8 | 73.4 | 124.8 | 197.4 |
@@ -41,6 +42,8 @@ Every figure here comes from the schematic; no block is drawn yet and the Verilo
 | tone gain over a 300 mV electrode offset, transient, dB | 39.5 to 40.5 | 39.88 | 39.88 | 39.88 | 39.89 |
 
 The supply current at ss_cold, ss_hot and ff_hot is the operating point of the ac bench; the row itself holds only at tt, from a transient. The start-up figures are the ss corner at 0 C and 70 C for both ss_cold and ss_hot, because the row sets the temperature.
+
+A sustained tone rectifies in the first junction of the negative string and moves the output mean, with the string's time constant of about 2 s at 70 C. The thd_settled bench, a row of our own, runs the 1 Vpp tone for 12 s at 1.6 V and measures THD over the last periods. It prints the move of the output mean from its resting point as shift_mv: +76 mV at ss_hot and +77 mV at ff_hot, where the mean has settled, and −23 mV at tt and −30 mV at ss_cold, where it has not. The swing stays inside the output stage's margins.
 
 The stretch rows are run too. CMRR at 50 Hz over 30 mismatch samples at tt is 58.4 to 63.0 dB, short of 70 dB. The Monte Carlo yield on gain, noise and phase margin over 100 samples at tt is 100%.
 
@@ -68,7 +71,7 @@ From the headroom bench with VCM at 0.65 V.
 | ss_hot | 490 | 460 | 313 | 2.96 | 538 |
 | ff_hot | 345 | 605 | 426 | 3.82 | 524 |
 
-The output rests 14 to 24 mV below vcm. That is the OTA's systematic input offset multiplied by 16, the DC gain that the well divider gives it (see the note on pseudo-resistor well leakage).
+The output rests 13 to 24 mV below vcm. That is the OTA's systematic input offset multiplied by 16, the DC gain that the well divider gives it (see the note on pseudo-resistor well leakage).
 
 ## Area
 
@@ -89,8 +92,7 @@ These stand in signoff/pending with their reasons.
 
 - The Verilog-A model, its row and its planted fault are not built.
 - The OTA is not drawn, so no figure comes from an extracted layout yet.
-- After a 300 mV step on one electrode the output rails and comes back within 50 mV of vcm only after 10.8 s at ff_hot, 14.9 s at ss_hot, 1,178 s at tt and 18,882 s at ss_cold (`make recovery`, schematic). The strings are the only discharge path. A reset switch is needed.
-- A sustained full-scale tone rectifies in the first junction of the negative string and moves the output mean up. The hand estimate is about 0.1 V at 70 C.
+- After a 300 mV step on one electrode the output rails and comes back within 50 mV of vcm only after 10.6 s at ff_hot, 15.0 s at ss_hot, 1,199 s at tt and 18,890 s at ss_cold (`make recovery`, schematic). The strings are the only discharge path. A reset switch is needed.
 - CMRR misses the stretch row's 70 dB.
 
 ## Plots

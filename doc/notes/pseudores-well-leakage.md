@@ -13,7 +13,7 @@ Every well is now driven from a low-impedance copy of the string's potentials, s
 - The summing node then sees one junction into a driven well, so its DC resistance is r_j/f1 for the negative side and r_j for the positive side, where r_j is the zero-bias resistance of the first device.
 - The divider is sixteen 500 kOhm units (w = 0.35, l = 500), 8 MOhm in all. That is 2,800 um² of poly body, about 7,000 um² once spacing and heads are added (an estimate until drawn).
 
-We chose f1 = 1/16 because f1 multiplies the OTA input offset at out by 1/f1, and sets how far a sustained tone moves the output mean through the first junction (about A²·f1/(4nVt), near 0.1 V at 70 C for 1 Vpp, a hand estimate that no run has checked yet). The larger fractions further along keep every interior element within three eighths of the output swing.
+We chose f1 = 1/16 because f1 multiplies the OTA input offset at out by 1/f1, and sets how far a sustained tone moves the output mean through the first junction (about A²·f1/(4nVt), near 0.1 V at 70 C for 1 Vpp; the thd_settled bench measures 76 to 77 mV). The larger fractions further along keep every interior element within three eighths of the output swing.
 
 The OTA output resistance is about 3.8 MOhm, so the divider costs open-loop gain. The loop gain at 1 Hz from the loop bench at tt (schematic) was:
 
@@ -43,6 +43,6 @@ The noise bench's replica string has every well on its driven end and 1 mV acros
 
 ## Open points
 
-- The output rests 14 to 24 mV below vcm, 16 times the OTA's systematic input offset. Rows of our own hold it within 60 mV on every bench.
+- The output rests 13 to 24 mV below vcm, 16 times the OTA's systematic input offset. Rows of our own hold it within 60 mV on every bench.
 - At the hot corners the first junction of each string sets the strings' noise, 3.1 uVrms of 3.97 uVrms at ff_hot. Its p+ is already the smallest the rules allow.
-- The rectified shift of a sustained tone has only the hand estimate.
+- A sustained 1 Vpp tone moves the output mean up by 76 to 77 mV at 70 C after 12 s, against the hand estimate of about 0.1 V (thd_settled bench). THD stays under 0.1% at every corner.
