@@ -12,13 +12,13 @@ The capacitor on nbias holds the line against supply and substrate steps and fil
 
 ## Results
 
-Schematic figures. Start-up is from the startup bench (`signoff sim signoff/laibex.toml startup`), a 10 us supply ramp from 0 V with the channel as load, counted from the start of the ramp. The residual is the current into the pull-up chain at the operating point, from plain ngspice runs of the bias block with a pfet_01v8_lvt diode on iref.
+Schematic figures. Start-up is from the startup bench in `make signoff`, a 10 us supply ramp from 0 V with the channel as load, counted from the start of the ramp. The residual is the current into the pull-up chain at the operating point, from plain ngspice runs of the bias block with a pfet_01v8_lvt diode on iref.
 
 | corner | iref, uA | settle at 0 C, us | settle at 70 C, us | without injector, 0 and 70 C | start-up residual, nA |
 |---|---|---|---|---|---|
-| tt | 0.94 / 1.11 | 9.98 | 8.28 | not started by 300 us | 26 |
-| ss (ss_cold, ss_hot) | 0.81 / 0.96 | 9.33 | 8.27 | not started by 300 us | 3 (0 C), 8 (70 C) |
-| ff_hot | 1.12 / 1.31 | 9.93 | 6.48 | not started by 300 us | 86 (70 C) |
+| tt | 0.94 / 1.11 | 10.00 | 8.36 | not started by 300 us | 26 |
+| ss (ss_cold, ss_hot) | 0.81 / 0.96 | 9.42 | 8.31 | not started by 300 us | 3 (0 C), 8 (70 C) |
+| ff_hot | 1.12 / 1.31 | 7.26 | 7.94 | not started by 300 us | 86 (70 C) |
 
 iref is given at 0 C and 70 C. The runs without the injector were made on a scratch copy of the project with the injector line removed. At every corner and at both temperatures the reference stayed more than 99.9 % below its final value at 300 us, and the bench printed settle_us = 300.
 
