@@ -8,14 +8,15 @@
 * SUPPLY AND REFERENCE
 Vdd vdd 0 {vdd}
 Vvcm vcm_source 0 0.65
+Vsettle settle_source 0 0
 Vbody body 0 0.65
 Vsignal_p sig_p body 0
 Vsignal_n sig_n body 0
 
 * CHANNEL WITH THE PROBE BETWEEN OTA AND NETWORK
-xfixture sig_p sig_n inp inn vcm_source vcm ota_out 0 laibex_fixture
-xfb inp inn sum_p sum_n out vcm 0 laibex_feedback
-xota sum_p sum_n ota_out iref vdd vdd 0 laibex_ota
+xfixture sig_p sig_n inp inn vcm_source vcm settle_source settle ota_out 0 laibex_fixture
+xfb inp inn sum_p sum_n out vcm settle vdd 0 laibex_feedback
+xota sum_p sum_n ota_out iref settle vdd vdd 0 laibex_ota
 xbias iref vdd 0 laibex_bias
 Vprobe out ota_out dc 0 ac {probe_voltage}
 Iprobe 0 ota_out dc 0 ac {probe_current}

@@ -6,14 +6,15 @@
 * SUPPLY AND REFERENCE
 Vdd vdd 0 {vdd}
 Vvcm vcm_source 0 0.65
+Vsettle settle_source 0 0
 Vbody body 0 0.65
 
 * INPUT
 Vsignal_p sig_p body dc 0 ac 1
 Vsignal_n sig_n body dc 0
 
-xfixture sig_p sig_n inp inn vcm_source vcm out 0 laibex_fixture noisy=0
-xdut inp inn out vcm vdd 0 laibex_channel
+xfixture sig_p sig_n inp inn vcm_source vcm settle_source settle out 0 laibex_fixture noisy=0
+xdut inp inn out vcm settle vdd 0 laibex_channel
 
 * STRING REPLICA
 * The wells are driven, so each summing node sees only the first device of its

@@ -5,6 +5,7 @@
 * SUPPLY AND REFERENCE
 Vdd vdd 0 {vdd}
 Vvcm vcm_source 0 0.65
+Vsettle settle_source 0 0
 Vbody body 0 0.65
 
 * ELECTRODE STEP
@@ -13,8 +14,8 @@ Vbody body 0 0.65
 Vsignal_p sig_p body dc 0 pwl(0 0 1m 0 1.01m 0.3)
 Vsignal_n sig_n body dc 0
 
-xfixture sig_p sig_n inp inn vcm_source vcm out 0 laibex_fixture
-xdut inp inn out vcm vdd 0 laibex_channel
+xfixture sig_p sig_n inp inn vcm_source vcm settle_source settle out 0 laibex_fixture
+xdut inp inn out vcm settle vdd 0 laibex_channel
 
 .control
 op

@@ -1,7 +1,7 @@
 .include laibex_input_cap.spice
 .include laibex_pseudores.spice
 
-.subckt laibex_feedback inp inn sum_p sum_n out vcm vss
+.subckt laibex_feedback inp inn sum_p sum_n out vcm settle vdd vss
 
 * POSITIVE SIDE
 xc1p sum_p inp laibex_input_cap

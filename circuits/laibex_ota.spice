@@ -1,4 +1,4 @@
-.subckt laibex_ota inp inn out iref vdd vdd_tail vss
+.subckt laibex_ota inp inn out iref settle vdd vdd_tail vss
 
 * BIAS REFERENCE
 * the bias block sinks 1 uA from iref
@@ -39,6 +39,15 @@ XM10 out stage1 vss vss sky130_fd_pr__nfet_01v8 l=8 w=32 nf=4 ad=4.64 as=6.96 pd
 * MILLER COMPENSATION
 * about 3 pF, top plate on stage1 and bottom plate on the driven output
 XCC stage1 out sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+
+* SETTLE HOLD-OFF
+* While settle is high the output switch holds out at VCM, so both output
+* devices are turned off instead of fighting it.
+XM11 stage1 settle vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM12 push settle_bar vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* inverter
+XM13 settle_bar settle vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM14 settle_bar settle vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ESTIMATED WIRE LOADS
 * Estimates until the block is drawn; the extracted netlist replaces them.
