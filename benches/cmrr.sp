@@ -27,16 +27,24 @@ echo "out_offset_mv = $&out_offset_mv"
 
 * DIFFERENTIAL GAIN
 ac lin 1 50 50
-let gain_signal = mag(v(out)/(v(sig_p) - v(sig_n)))
-set gain_signal = "$&gain_signal"
+let gain_signal = v(out)/(v(sig_p) - v(sig_n))
 
 * COMMON-MODE GAIN
 alterparam common_ac=1
 alterparam signal_ac=0
 reset
 ac lin 1 50 50
-let gain_common = mag(v(out)/v(body))
-let cmrr_db = db($gain_signal/gain_common)
+let gain_common = v(out)/v(body)
+
+* Near balance the common-mode gain is a signed figure centred near zero, so
+* it is printed relative to the differential gain, in phase and in
+* quadrature, beside the CMRR in dB.
+let ratio = gain_common/ac1.gain_signal
+let cm_inphase_ppm = real(ratio)*1e6
+let cm_quadrature_ppm = imag(ratio)*1e6
+let cmrr_db = -db(ratio)
+echo "cm_inphase_ppm = $&cm_inphase_ppm"
+echo "cm_quadrature_ppm = $&cm_quadrature_ppm"
 echo "cmrr_db = $&cmrr_db"
 .endc
 .end
