@@ -14,27 +14,31 @@ XM4 stage1 inp tail tail sky130_fd_pr__pfet_01v8_lvt l=3 w=100 nf=4 ad=14.5 as=2
 
 * MIRROR LOAD
 * The load is degenerated to cut its flicker noise, which otherwise exceeds
-* the pair's. Keep the drop near 0.1 V so the pair keeps its V_SD at ff_hot.
-XM5 mirror mirror load_diode vss sky130_fd_pr__nfet_01v8 l=20 w=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-XM6 stage1 mirror load_output vss sky130_fd_pr__nfet_01v8 l=20 w=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-* about 25 kOhm each
-XR1 load_diode vss vss sky130_fd_pr__res_high_po w=1 l=75
-XR2 load_output vss vss sky130_fd_pr__res_high_po w=1 l=75
+* the pair's. The load, the push copy and the pull are all lvt, so the mirror
+* node comes down to the pull's gate and stage1 rests on it at every corner.
+* The drop across each resistor and the pull's extra V_GS over the load are
+* both near 55 mV and both proportional to absolute temperature, so the
+* balance holds from 0 to 70 C. Trim the balance with the resistor length.
+XM5 mirror mirror load_diode vss sky130_fd_pr__nfet_01v8_lvt l=10 w=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XM6 stage1 mirror load_output vss sky130_fd_pr__nfet_01v8_lvt l=10 w=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* about 14 kOhm each
+XR1 load_diode vss vss sky130_fd_pr__res_high_po w=1 l=42
+XR2 load_output vss vss sky130_fd_pr__res_high_po w=1 l=42
 
 * CLASS-AB PUSH MIRROR
 * quarter copy of the diode side at the same density, 1 uA
-XM7 push mirror copy_source vss sky130_fd_pr__nfet_01v8 l=20 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XM7 push mirror copy_source vss sky130_fd_pr__nfet_01v8_lvt l=10 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * four times XR1
-XR3 copy_source vss vss sky130_fd_pr__res_high_po w=1 l=300
+XR3 copy_source vss vss sky130_fd_pr__res_high_po w=1 l=168
 * 1 uA diode, same size as XM1
 XM8 push push vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * OUTPUT STAGE
 * push 3 times its diode, 3 uA quiescent
 XM9 out push vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-* Size the pull for weak inversion, because it must stay saturated at 0.15 V.
-* Its current follows the push, so it need not match the load.
-XM10 out stage1 vss vss sky130_fd_pr__nfet_01v8 l=8 w=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+* The pull runs at about four times the load's density, near the edge of weak
+* inversion, so it keeps V_DS above V_DSAT at the 0.15 V bottom of the swing.
+XM10 out stage1 vss vss sky130_fd_pr__nfet_01v8_lvt l=8 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * MILLER COMPENSATION
 * about 3 pF, top plate on stage1 and bottom plate on the driven output
