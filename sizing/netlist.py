@@ -3,13 +3,28 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CIRCUITS = ROOT / "circuits"
-OTA_FILE = CIRCUITS / "laibex_ota.spice"
-OTHER_CELLS = ("laibex_bias", "laibex_pseudores", "laibex_input_cap")
+CONFIGURATION = ROOT / "signoff" / "laibex.toml"
+OTA = "laibex_ota"
 SIZE_KEYS = ("w", "l", "nf")
 DIFFUSION_END = 0.29
 
 
+# LEAF CELLS
+def leaf_cells(configuration=CONFIGURATION):
+    """{cell: schematic path} of the [library] cells of a sign-off configuration, in its order."""
+    with open(configuration, "rb") as handle:
+        library = tomllib.load(handle).get("library", {})
+    cells, pattern = library.get("cells"), library.get("schematic")
+    if not cells or not isinstance(cells, list) or not all(isinstance(cell, str) and cell for cell in cells):
+        raise ValueError(f"{configuration} lists no [library] cells")
+    if not isinstance(pattern, str) or "{cell}" not in pattern:
+        raise ValueError(f"{configuration} has no [library] schematic with {{cell}} in it")
+    if OTA not in cells:
+        raise ValueError(f"{configuration} does not list {OTA} among its [library] cells")
+    return {cell: ROOT / pattern.replace("{cell}", cell) for cell in cells}
+
+
+# CANDIDATES
 def load_candidates(path):
     """Candidates in file order, as {name: {instance: {param: value}}}."""
     with open(path, "rb") as handle:
@@ -81,10 +96,14 @@ def render(text, devices):
     return "\n".join(lines)
 
 
-def candidate_netlist(devices, circuits=CIRCUITS):
-    """The rendered OTA followed by the other leaf cells, as one netlist."""
-    parts = [render((Path(circuits) / "laibex_ota.spice").read_text(), devices)]
-    parts += [(Path(circuits) / f"{cell}.spice").read_text() for cell in OTHER_CELLS]
+def candidate_netlist(devices, configuration=CONFIGURATION):
+    """The rendered OTA followed by the other leaf cells of the configuration, as one netlist."""
+    cells = leaf_cells(configuration)
+    missing = [str(path) for path in cells.values() if not path.exists()]
+    if missing:
+        raise ValueError(f"no schematic {', '.join(missing)} for the leaf cells of {configuration}")
+    parts = [render(cells[OTA].read_text(), devices)]
+    parts += [path.read_text() for cell, path in cells.items() if cell != OTA]
     return "\n".join(part.rstrip("\n") for part in parts) + "\n"
 
 

@@ -10,7 +10,19 @@ from scipy.stats import qmc
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS_FILE = ROOT / "signoff" / "laibex.limits.toml"
+CONFIGURATION = ROOT / "signoff" / "laibex.toml"
+
+# The sign-off's yield row judges these rows, and the search every row that
+# mismatch moves at the typical corner.
 YIELD_ROWS = ("gain", "noise", "phase_margin")
+SEARCH_ROWS = YIELD_ROWS + ("ac_output_offset", "cmrr")
+
+# CMRR in dB is skewed near balance, so its row is judged on the signed
+# common-mode gain relative to the differential gain, in phase and in
+# quadrature, each against +-10^(-min/20) of the row.
+SIGNED_ROWS = {"cmrr": (("cmrr_inphase", "cm_inphase_ppm"), ("cmrr_quadrature", "cm_quadrature_ppm"))}
+SIGNED_FIGURES = {figure for pair in SIGNED_ROWS.values() for _, figure in pair}
+PPM = 1e6
 
 # A figure with no spread across the samples (a deterministic one) gets this
 # fraction of its limit scale as its spread, so that no bound divides by zero.
@@ -31,6 +43,11 @@ SIGMA_LIMIT = 37.0
 FAILURE_FLOOR = 1e-11
 TINY = 1e-12
 
+# A figure whose own failure rate lies below this is left out of the joint
+# integral, which moves the yield by no more than that rate. Figures far
+# inside their limits then cost no integration time.
+NEGLIGIBLE_TAIL = 1e-15
+
 
 # LIMITS
 @dataclass(frozen=True)
@@ -39,6 +56,7 @@ class Limit:
     figure: str
     low: float | None
     high: float | None
+    deck: str = ""
 
     @property
     def scale(self):
@@ -57,20 +75,68 @@ class Limit:
         return found
 
 
-def load_limits(path=LIMITS_FILE):
-    """The gain, noise and phase margin rows of the limits file, as figures of one sample."""
+def spec_rows(path, seen=()):
+    """The [[spec]] rows of a configuration and of every file it includes, by name.
+
+    Included paths are taken from the project's root, as the sign-off takes them.
+    """
+    path = Path(path).resolve()
+    if path in seen:
+        raise ValueError(f"{path} includes itself")
     with open(path, "rb") as handle:
-        rows = {row["name"]: row for row in tomllib.load(handle).get("spec", [])}
+        content = tomllib.load(handle)
+    rows = {}
+    for row in content.get("spec", []):
+        if row.get("name") in rows:
+            raise ValueError(f"{path} holds row {row.get('name')} twice")
+        rows[row.get("name")] = row | {"file": path}
+    included = content.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        for key, row in spec_rows(ROOT / name, (*seen, path)).items():
+            if key in rows:
+                raise ValueError(f"row {key} is in both {rows[key]['file']} and {row['file']}")
+            rows[key] = row
+    return rows
+
+
+def load_limits(path=CONFIGURATION, names=YIELD_ROWS):
+    """The named rows of a configuration and its includes, as limits on the figures of one sample."""
+    rows = spec_rows(path)
     limits = []
-    for name in YIELD_ROWS:
+    for name in names:
         if name not in rows:
-            raise ValueError(f"{path} has no row named {name}")
+            raise ValueError(f"{path} and its includes have no row named {name}")
         row = rows[name]
         if "min" not in row and "max" not in row:
-            raise ValueError(f"row {name} of {path} has neither min nor max")
-        figure = row["figure"].split(".")[-1]
-        limits.append(Limit(name, figure, row.get("min"), row.get("max")))
+            raise ValueError(f"row {name} of {row['file']} has neither min nor max")
+        deck, _, figure = str(row.get("figure", "")).rpartition(".")
+        if not deck or not figure:
+            raise ValueError(f"row {name} of {row['file']} has no figure of the form bench.name")
+        if name not in SIGNED_ROWS:
+            limits.append(Limit(name, figure, row.get("min"), row.get("max"), deck))
+            continue
+        if "max" in row or not isinstance(row.get("min"), (int, float)):
+            raise ValueError(f"row {name} of {row['file']} must have a minimum in dB and no maximum")
+        bound = PPM * 10 ** (-row["min"] / 20)
+        limits += [Limit(label, signed, -bound, bound, deck) for label, signed in SIGNED_ROWS[name]]
     return tuple(limits)
+
+
+def outside_disc(sample, limits):
+    """True when a sample meets both signed bounds of a row but its magnitude misses the row.
+
+    The signed pair is judged on its box of two bounds, which is larger than
+    the row's disc at its corners. Such samples are counted in the record.
+    """
+    values = figures_of(sample, limits)
+    for pair in SIGNED_ROWS.values():
+        found = [limit for limit in limits if limit.figure in {figure for _, figure in pair}]
+        if len(found) != 2:
+            continue
+        inside_box = all(limit.low <= values[limit.figure] <= limit.high for limit in found)
+        if inside_box and math.hypot(*(values[limit.figure] for limit in found)) > found[0].high:
+            return True
+    return False
 
 
 # ONE SAMPLE
@@ -162,6 +228,15 @@ class Estimate:
     beta_mean: float
     beta_low: float
     beta_high: float
+    sampled_sigma: float
+
+    @property
+    def extrapolated(self):
+        """True when the sigma level lies beyond the deepest sample, so it rests on the normal fit alone.
+
+        A negative level, with most samples failing, is judged alike on the passing side.
+        """
+        return abs(self.sigma_level) > self.sampled_sigma
 
     @property
     def interval(self):
@@ -188,7 +263,8 @@ def _sigma_level(means, spreads, correlation, limits):
     still rank by their sigma level instead of tying at a ceiling.
     """
     lower, upper = _bounds(means, spreads, limits)
-    value = box_probability(lower, upper, correlation)
+    kept = special.ndtr(lower) + special.ndtr(-upper) >= NEGLIGIBLE_TAIL
+    value = box_probability(lower[kept], upper[kept], correlation[np.ix_(kept, kept)]) if kept.any() else 1.0
     if value < 1 - FAILURE_FLOOR:
         return value, float(np.clip(special.ndtri(value), -SIGMA_LIMIT, SIGMA_LIMIT))
     tails = np.concatenate([special.log_ndtr(lower[np.isfinite(lower)]), special.log_ndtr(-upper[np.isfinite(upper)])])
@@ -210,6 +286,28 @@ def _level_of_log_tail(log_failure):
         else:
             high = middle
     return (low + high) / 2
+
+
+def sampled_sigma(table, means, spreads, limits):
+    """The largest normalised margin that any sample reached toward a limit.
+
+    A sample moves toward a limit by its distance from the figure's fitted mean
+    in the direction of that limit, in fitted spreads. The direction is the
+    failing side while the mean meets the limit and the passing side once it
+    misses it. The largest move over every sample and every bound is how deep
+    into a tail the samples actually went. A sigma level whose size exceeds it
+    comes from the normal fit's tail past every sample, so it is an
+    extrapolation. A fixed figure moves nowhere, so it adds nothing.
+    """
+    table = np.asarray(table, dtype=float)
+    deepest = 0.0
+    for index, limit in enumerate(limits):
+        moves = (table[:, index] - means[index]) / spreads[index]
+        for bound, side in ((limit.high, 1), (limit.low, -1)):
+            if bound is not None:
+                toward = side if side * (bound - means[index]) >= 0 else -side
+                deepest = max(deepest, float((toward * moves).max()))
+    return deepest
 
 
 def beta_posterior(passed, failed):
@@ -266,7 +364,8 @@ def estimate(samples, limits):
     beta_mean, beta_low, beta_high = beta_posterior(passed, count - passed)
     names = [limit.figure for limit in limits]
     return Estimate(count, passed, dict(zip(names, means)), dict(zip(names, raw)), value,
-                    level_error * float(stats.norm.pdf(level)), level, level_error, beta_mean, beta_low, beta_high)
+                    level_error * float(stats.norm.pdf(level)), level, level_error, beta_mean, beta_low, beta_high,
+                    sampled_sigma(table, means, spreads, limits))
 
 
 # BUDGET

@@ -9,12 +9,13 @@ import tomllib
 from pathlib import Path
 
 import ocba
+from netlist import leaf_cells
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
-CONFIGURATION = ROOT / "signoff" / "laibex.toml"
-LEAF_CELLS = ("laibex_ota", "laibex_bias", "laibex_pseudores", "laibex_input_cap")
-FIGURE_DECKS = {"gain_db": "ac", "vn_uvrms": "noise", "pm_deg": "loop"}
+CONFIGURATION = ocba.CONFIGURATION
+# The CMRR deck prints its row's own figure beside the signed pair, which must agree within this.
+AGREEMENT_DB = 0.01
 START_LINES = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|simulation\(s\) aborted|Timestep too small|"
@@ -27,7 +28,7 @@ class SampleError(Exception):
 
 
 # DECKS
-def flatten(path, seen=()):
+def flatten(path, cells, seen=()):
     """A deck's lines with its includes written out. Includes of the leaf cells are dropped."""
     path = Path(path).resolve()
     if path in seen:
@@ -39,16 +40,16 @@ def flatten(path, seen=()):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".include":
             target = Path(words[1].strip("\"'"))
-            if target.stem in LEAF_CELLS:
+            if target.stem in cells:
                 continue
-            lines += flatten(target if target.is_absolute() else path.parent / target, (*seen, path))
+            lines += flatten(target if target.is_absolute() else path.parent / target, cells, (*seen, path))
         else:
             lines.append(line)
     return lines
 
 
-def build_deck(bench, header, netlist):
-    lines = flatten(bench)
+def build_deck(bench, header, netlist, cells):
+    lines = flatten(bench, cells)
     body = lines[1:] if lines else []
     return "\n".join([lines[0] if lines else f"* {Path(bench).stem}", f".include {Path(header).resolve()}",
                       f".include {Path(netlist).resolve()}", *body]) + "\n"
@@ -73,19 +74,21 @@ def parse_values(text):
     return values
 
 
-def run_deck(name, benches, header, netlist, folder, init_lines):
+def run_deck(name, benches, header, netlist, folder, init_lines, cells):
     where = Path(folder) / name
     where.mkdir(parents=True, exist_ok=True)
     (where / ".spiceinit").write_text("\n".join(init_lines) + "\n")
     deck = where / f"{name}.sp"
-    deck.write_text(build_deck(Path(benches) / f"{name}.sp", header, netlist))
+    deck.write_text(build_deck(Path(benches) / f"{name}.sp", header, netlist, cells))
     environment = dict(os.environ, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
     # The start-up file in the run folder is read ahead of $SPICE_USERINIT_DIR.
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=where, env=environment, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (where / f"{name}.log").write_text(log)
     if done.returncode != 0:
-        raise SampleError(f"ngspice failed on the {name} deck (exit {done.returncode}); see {where / (name + '.log')}")
+        first = next((line.strip() for line in log.split("\n") if ERROR.search(line)), "")
+        raise SampleError(f"ngspice failed on the {name} deck (exit {done.returncode}){': ' + first if first else ''};"
+                          f" see {where / (name + '.log')}")
     failed = failed_measures(log)
     for line in log.split("\n"):
         if ERROR.search(line) and not FAILED_MEASURE.match(line) and not _follows_failure(line, failed):
@@ -104,22 +107,48 @@ def _follows_failure(line, failed):
     return bool(match) and match[1].lower() in failed
 
 
-def measure(header, netlist, folder, benches=BENCHES, configuration=CONFIGURATION, limits=None):
-    limits = limits or ocba.load_limits()
+def _number(results, deck, figure):
+    if figure not in results[deck]:
+        raise SampleError(f"the {deck} deck printed no {figure}")
+    try:
+        value = float(results[deck][figure])
+    except ValueError:
+        raise SampleError(f"the {deck} deck printed {figure} = {results[deck][figure]}, not a number"
+                          " (a failed measure prints as failed)") from None
+    if not math.isfinite(value):
+        raise SampleError(f"the {deck} deck printed {figure} = {results[deck][figure]}, not a finite number")
+    return value
+
+
+def check_signed_rows(results, limits, configuration=CONFIGURATION):
+    """The row's own figure in dB of each signed pair, after checking that it agrees with the pair."""
+    rows = ocba.spec_rows(configuration)
+    found = {}
+    for name, pair in ocba.SIGNED_ROWS.items():
+        figures = [figure for _, figure in pair]
+        if not any(limit.figure in figures for limit in limits):
+            continue
+        deck, _, figure = rows[name]["figure"].rpartition(".")
+        level = _number(results, deck, figure)
+        magnitude = math.hypot(*(_number(results, deck, signed) for signed in figures))
+        expected = -20 * math.log10(magnitude / ocba.PPM) if magnitude > 0 else math.inf
+        if not abs(level - expected) <= AGREEMENT_DB:
+            raise SampleError(f"the {deck} deck printed {figure} = {level:.6g}, but its signed pair gives {expected:.6g}")
+        found[figure] = level
+    return found
+
+
+def measure(header, netlist, folder, limits, benches=BENCHES, configuration=CONFIGURATION):
+    """The figures of one sample that the limits judge, running each deck that they name once.
+
+    The row's own dB figure of a signed pair is returned as well, for the record.
+    """
     init_lines = start_lines(configuration)
-    results = {deck: run_deck(deck, benches, header, netlist, folder, init_lines) for deck in dict.fromkeys(FIGURE_DECKS.values())}
-    figures = {}
-    for figure, deck in FIGURE_DECKS.items():
-        if figure not in results[deck]:
-            raise SampleError(f"the {deck} deck printed no {figure}")
-        try:
-            figures[figure] = float(results[deck][figure])
-        except ValueError:
-            raise SampleError(f"the {deck} deck printed {figure} = {results[deck][figure]}, not a number"
-                              " (a failed measure prints as failed)") from None
-        if not math.isfinite(figures[figure]):
-            raise SampleError(f"the {deck} deck printed {figure} = {results[deck][figure]}, not a finite number")
-    return figures
+    cells = leaf_cells(configuration)
+    decks = dict.fromkeys(limit.deck for limit in limits)
+    results = {deck: run_deck(deck, benches, header, netlist, folder, init_lines, cells) for deck in decks}
+    figures = {limit.figure: _number(results, limit.deck, limit.figure) for limit in limits}
+    return figures | check_signed_rows(results, limits, configuration)
 
 
 def report(figures, limits):
@@ -131,19 +160,22 @@ def report(figures, limits):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="One mismatch sample of gain, noise and phase margin.")
+    parser = argparse.ArgumentParser(description="One mismatch sample of gain, noise and phase margin, or of every row"
+                                                 " that the yield search judges.")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--benches", default=BENCHES)
+    parser.add_argument("--configuration", default=CONFIGURATION, help="sign-off configuration of the rows, leaf cells and init lines")
+    parser.add_argument("--search", action="store_true", help="judge every row of the yield search, output offset and CMRR among them")
     options = parser.parse_args(arguments)
     for key in ("header", "netlist", "dir"):
         if not getattr(options, key):
             parser.error(f"--{key} or $SIGNOFF_{key.upper()} is needed")
-    limits = ocba.load_limits()
     try:
-        figures = measure(options.header, options.netlist, options.dir, options.benches, limits=limits)
-    except SampleError as error:
+        limits = ocba.load_limits(options.configuration, ocba.SEARCH_ROWS if options.search else ocba.YIELD_ROWS)
+        figures = measure(options.header, options.netlist, options.dir, limits, options.benches, options.configuration)
+    except (SampleError, ValueError, OSError) as error:
         print(f"sample.py: {error}", file=sys.stderr)
         return 1
     print(report(figures, limits))

@@ -126,21 +126,44 @@ def run_search(names, sample_batch, initial, step, budget, limits, allocation="o
 
 
 # RECORD
-RECORD_COLUMNS = ["candidate", "samples", "passes", "gain_db_mean", "gain_db_sd", "vn_uvrms_mean", "vn_uvrms_sd",
-                  "pm_deg_mean", "pm_deg_sd", "sigma_level", "sigma_level_se", "yield", "yield_se", "yield_low", "yield_high",
-                  "beta_mean", "beta_low", "beta_high", "probability_best", "winner"]
+def record_notes(limits):
+    """The record's comment lines after its command: what a pass is, the CMRR bounds, and the extrapolation mark."""
+    rows = [limit.row for limit in limits]
+    notes = [f"pass: a sample passes when it meets every one of {', '.join(rows)}, and the yield is the joint normal"
+             " fit of their figures"]
+    bounds = [limit.high for limit in limits if limit.figure in ocba.SIGNED_FIGURES]
+    if bounds:
+        notes.append(
+            f"cmrr: the signed common-mode gain relative to the differential gain is judged in phase and in quadrature,"
+            f" each against +-{min(bounds):.6g} ppm. This box holds the row's disc |ratio| <= {min(bounds):.6g} ppm and"
+            " reaches up to sqrt(2) times further at its corners. The pass of one sample and the fit both use the box,"
+            " because it keeps both parts plain two-sided limits, which the joint normal fit, its delta-method error and"
+            " its far-tail sum take as they take every other figure. The box and the disc differ only where both parts"
+            " are large, and cmrr_box_corner counts the samples that fall there")
+    notes.append("sampled_sigma: the largest normalised margin that any sample reached toward a limit, in fitted spreads;"
+                 " extrapolated = 1 where the size of sigma_level exceeds it, so that the level rests on the normal fit alone")
+    return notes
 
 
-def record_rows(search):
+def record_columns(limits):
+    figures = [f"{limit.figure}_{kind}" for limit in limits for kind in ("mean", "sd")]
+    return ["candidate", "samples", "passes", *figures, "cmrr_box_corner", "sigma_level", "sigma_level_se",
+            "sampled_sigma", "extrapolated", "yield", "yield_se", "yield_low", "yield_high",
+            "beta_mean", "beta_low", "beta_high", "probability_best", "winner"]
+
+
+def record_rows(search, limits):
     rows = []
     for name in search.names:
         found = search.estimates[name]
         low, high = found.interval
         row = {"candidate": name, "samples": found.samples, "passes": found.passes}
-        for figure in ("gain_db", "vn_uvrms", "pm_deg"):
-            row[f"{figure}_mean"] = f"{found.means[figure]:.6g}"
-            row[f"{figure}_sd"] = f"{found.spreads[figure]:.4g}"
-        row |= {"sigma_level": f"{found.sigma_level:.4f}", "sigma_level_se": f"{found.sigma_level_error:.4f}",
+        for limit in limits:
+            row[f"{limit.figure}_mean"] = f"{found.means[limit.figure]:.6g}"
+            row[f"{limit.figure}_sd"] = f"{found.spreads[limit.figure]:.4g}"
+        row |= {"cmrr_box_corner": sum(ocba.outside_disc(sample, limits) for sample in search.samples[name]),
+                "sigma_level": f"{found.sigma_level:.4f}", "sigma_level_se": f"{found.sigma_level_error:.4f}",
+                "sampled_sigma": f"{found.sampled_sigma:.4f}", "extrapolated": int(found.extrapolated),
                 "yield": f"{found.yield_estimate:.6f}", "yield_se": f"{found.standard_error:.2e}",
                 "yield_low": f"{low:.6f}", "yield_high": f"{high:.6f}", "beta_mean": f"{found.beta_mean:.4f}",
                 "beta_low": f"{found.beta_low:.4f}", "beta_high": f"{found.beta_high:.4f}",
@@ -149,15 +172,18 @@ def record_rows(search):
     return rows
 
 
-def write_atomically(path, header_line, columns, rows):
-    """Write a CSV beside its final place and rename it, so a failed run never leaves half a file."""
+def write_atomically(path, header_lines, columns, rows):
+    """Write a CSV beside its final place and rename it, so a failed run never leaves half a file.
+
+    Each header line is written first as a comment.
+    """
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     handle = tempfile.NamedTemporaryFile("w", dir=path.parent, prefix=f".{path.name}.", suffix=".tmp", delete=False, newline="")
     try:
         with handle:
-            if header_line:
-                handle.write(f"# {header_line}\n")
+            for line in header_lines:
+                handle.write(f"# {line}\n")
             writer = csv.DictWriter(handle, fieldnames=columns)
             writer.writeheader()
             writer.writerows(rows)
@@ -165,6 +191,14 @@ def write_atomically(path, header_line, columns, rows):
     except BaseException:
         Path(handle.name).unlink(missing_ok=True)
         raise
+
+
+def read_record(path):
+    """The comment lines and the rows of a record."""
+    with open(path, newline="") as handle:
+        lines = handle.read().split("\n")
+    notes = [line[1:].strip() for line in lines if line.startswith("#")]
+    return notes, list(csv.DictReader(line for line in lines if line and not line.startswith("#")))
 
 
 def write_samples(path, search, limits):
@@ -175,7 +209,7 @@ def write_samples(path, search, limits):
             rows.append({"candidate": name, "sample": index, "seed": ocba.sample_seed(name, index),
                          **{key: f"{value:.6g}" for key, value in figures.items()},
                          "pass": int(ocba.passes(figures, limits))})
-    write_atomically(path, "", columns, rows)
+    write_atomically(path, [], columns, rows)
 
 
 # SIMULATION
@@ -198,7 +232,7 @@ class Simulator:
             run = folder / "run"
             header = folder / "header.spice"
             header.write_text(f"* {name} sample {index}\n" + header_text(ocba.sample_seed(name, index)))
-            done = subprocess.run([sys.executable, str(ROOT / "sizing" / "sample.py"), "--header", str(header),
+            done = subprocess.run([sys.executable, str(ROOT / "sizing" / "sample.py"), "--search", "--header", str(header),
                                    "--netlist", str(self.netlists[name]), "--dir", str(run)],
                                   cwd=ROOT, capture_output=True, text=True)
             if done.returncode != 0:
@@ -242,7 +276,7 @@ def main(arguments=None, sample_batch=None):
             if unknown:
                 raise SearchError(f"no candidate named {', '.join(unknown)} in {options.file}")
         ocba.check_budget(len(names), options.n0, options.delta, options.budget)
-        limits = ocba.load_limits()
+        limits = ocba.load_limits(names=ocba.SEARCH_ROWS)
         build = Path(options.build)
         if sample_batch is None:
             netlists = {}
@@ -261,9 +295,11 @@ def main(arguments=None, sample_batch=None):
         print(f"search.py: {error}", file=sys.stderr)
         return 1
     write_samples(build / "samples.csv", search, limits)
-    write_atomically(options.out, f"generated by {command}", RECORD_COLUMNS, record_rows(search))
-    for row in record_rows(search):
-        print(f"{row['candidate']}: yield {row['yield']} +- {row['yield_se']}, passes {row['passes']} of {row['samples']},"
+    rows = record_rows(search, limits)
+    write_atomically(options.out, [f"generated by {command}", *record_notes(limits)], record_columns(limits), rows)
+    for row in rows:
+        print(f"{row['candidate']}: sigma level {row['sigma_level']}{' (extrapolated)' if row['extrapolated'] else ''},"
+              f" yield {row['yield']} +- {row['yield_se']}, passes {row['passes']} of {row['samples']},"
               f" best with {row['probability_best']}{' (winner)' if row['winner'] else ''}")
     return 0
 

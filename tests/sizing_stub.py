@@ -10,20 +10,33 @@ sys.path.insert(0, str(ROOT / "sizing"))
 
 import ocba  # noqa: E402
 
-LIMITS = ocba.load_limits()
+LIMITS = ocba.load_limits(names=ocba.SEARCH_ROWS)
+YIELD_LIMITS = ocba.load_limits()
+BOUND_PPM = LIMITS[-1].high
 
 
 @dataclass
 class Stub:
-    """A synthetic candidate whose figures are independent normals; a spread of 0 is a fixed figure."""
+    """A synthetic candidate whose figures are independent normals; a spread of 0 is a fixed figure.
+
+    Each figure is a (mean, spread) pair in the order of LIMITS. The defaults
+    of the output offset and the signed common-mode gain lie 12 to 300 sigma
+    inside their limits, so they leave the yield at that of the first three.
+    """
     gain: tuple = (40.0, 0.05)
     noise: tuple = (3.0, 0.3)
     phase: tuple = (75.0, 2.0)
+    offset: tuple = (0.0, 5.0)
+    inphase: tuple = (0.0, 20.0)
+    quadrature: tuple = (0.0, 1.0)
     stream: str = ""  # seed name; two stubs with one stream draw the same samples
+
+    def normals(self):
+        return (self.gain, self.noise, self.phase, self.offset, self.inphase, self.quadrature)
 
     def true_yield(self):
         result = 1.0
-        for (mean, spread), limit in zip((self.gain, self.noise, self.phase), LIMITS):
+        for (mean, spread), limit in zip(self.normals(), LIMITS):
             low = -np.inf if limit.low is None else limit.low
             high = np.inf if limit.high is None else limit.high
             if spread == 0:
@@ -33,14 +46,18 @@ class Stub:
         return result
 
     def draw(self, seed):
-        values = np.random.default_rng(seed).standard_normal(3)
-        return {limit.figure: mean + spread * value
-                for limit, (mean, spread), value in zip(LIMITS, (self.gain, self.noise, self.phase), values)}
+        values = np.random.default_rng(seed).standard_normal(len(LIMITS))
+        return {limit.figure: mean + spread * value for limit, (mean, spread), value in zip(LIMITS, self.normals(), values)}
 
 
 def noise_limited(z_value):
     """A stub whose yield is Phi(z) on the noise limit, the other figures 10 sigma clear."""
     return Stub(gain=(40.0, 0.05), noise=(6 - 1.2 * z_value, 1.2), phase=(75.0, 2.0))
+
+
+def common_mode(mean_ppm, spread_ppm):
+    """A stub limited by its signed in-phase common-mode gain alone."""
+    return Stub(inphase=(mean_ppm, spread_ppm))
 
 
 def batch(stubs, garbled=None):

@@ -5,11 +5,12 @@ from sizing_stub import ROOT
 import netlist  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "sizing"
+SIX_CELLS = CASES / "six_cells.toml"
 
 
-def rendered(name):
+def rendered(name, configuration=SIX_CELLS):
     candidates = netlist.load_candidates(CASES / "candidates.toml")
-    return netlist.candidate_netlist(candidates[name], CASES / "circuits")
+    return netlist.candidate_netlist(candidates[name], configuration)
 
 
 def line_of(text, instance):
@@ -45,11 +46,32 @@ def test_length_alone_keeps_the_junctions():
                                                "pd": "8.58", "ps": "17.16"}
 
 
-def test_netlist_holds_the_other_leaf_cells():
+def test_netlist_holds_every_leaf_cell_of_the_configuration():
     text = rendered("wide_pair")
-    for cell in ("laibex_ota", "laibex_bias", "laibex_pseudores", "laibex_input_cap"):
-        assert f".subckt {cell} " in text
+    cells = ("laibex_ota", "laibex_bias", "laibex_pseudores", "laibex_input_cap", "laibex_settle_switch", "laibex_output_switch")
+    places = [text.index(f".subckt {cell} ") for cell in cells]
+    assert places == sorted(places)
+    assert all(text.count(f".subckt {cell} ") == 1 for cell in cells)
     assert ".include" not in text
+
+
+def test_leaf_cells_come_from_the_library():
+    assert list(netlist.leaf_cells(SIX_CELLS))[-2:] == ["laibex_settle_switch", "laibex_output_switch"]
+    assert netlist.leaf_cells(SIX_CELLS)["laibex_bias"] == CASES / "circuits" / "laibex_bias.spice"
+    assert netlist.leaf_cells()["laibex_ota"] == ROOT / "circuits" / "laibex_ota.spice"
+
+
+@pytest.mark.parametrize("library, message", [
+    ('schematic = "tests/cases/sizing/circuits/{cell}.spice"\n', "no \\[library\\] cells"),
+    ('cells = ["laibex_ota"]\n', "schematic"),
+    ('cells = ["laibex_bias"]\nschematic = "tests/cases/sizing/circuits/{cell}.spice"\n', "laibex_ota"),
+    ('cells = ["laibex_ota", "laibex_missing"]\nschematic = "tests/cases/sizing/circuits/{cell}.spice"\n', "laibex_missing"),
+])
+def test_garbled_library_fails(tmp_path, library, message):
+    path = tmp_path / "configuration.toml"
+    path.write_text("[library]\n" + library)
+    with pytest.raises(ValueError, match=message):
+        rendered("wide_pair", path)
 
 
 def test_unknown_instance_fails():

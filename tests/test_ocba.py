@@ -8,42 +8,75 @@ import sizing_stub as stub
 from sizing_stub import LIMITS, ocba
 
 
-def figures(gain=40.0, noise=3.0, phase=70.0):
-    return {"gain_db": gain, "vn_uvrms": noise, "pm_deg": phase}
+def figures(gain=40.0, noise=3.0, phase=70.0, offset=0.0, inphase=0.0, quadrature=0.0):
+    return {"gain_db": gain, "vn_uvrms": noise, "pm_deg": phase, "out_offset_mv": offset,
+            "cm_inphase_ppm": inphase, "cm_quadrature_ppm": quadrature}
 
 
 # LIMITS AND MARGINS
-def test_limits_come_from_the_limits_file():
-    assert [(limit.figure, limit.low, limit.high) for limit in LIMITS] == [
-        ("gain_db", 39.5, 40.5), ("vn_uvrms", None, 6), ("pm_deg", 55, None)]
-    assert [limit.scale for limit in LIMITS] == [0.5, 6, 55]
+def test_limits_come_from_their_files():
+    bound = 1e6 * 10 ** (-70 / 20)
+    assert [(limit.figure, limit.deck, limit.low, limit.high) for limit in LIMITS] == [
+        ("gain_db", "ac", 39.5, 40.5), ("vn_uvrms", "noise", None, 6), ("pm_deg", "loop", 55, None),
+        ("out_offset_mv", "ac", -60, 60), ("cm_inphase_ppm", "cmrr", -bound, bound),
+        ("cm_quadrature_ppm", "cmrr", -bound, bound)]
+    assert bound == pytest.approx(316.2278)
+    assert [limit.scale for limit in LIMITS] == pytest.approx([0.5, 6, 55, 60, bound, bound])
+    assert [limit.figure for limit in stub.YIELD_LIMITS] == ["gain_db", "vn_uvrms", "pm_deg"]
 
 
 def test_margins_known_answer():
-    found = ocba.margins_of(figures(40.2, 4.5, 66.0), LIMITS)
-    assert found == pytest.approx({"gain_low": 1.4, "gain_high": 0.6, "noise": 0.25, "phase_margin": 0.2})
-    assert ocba.passes(figures(40.2, 4.5, 66.0), LIMITS)
-
-
-@pytest.mark.parametrize("sample, failing", [
-    (figures(gain=39.4), "gain_low"),
-    (figures(gain=40.6), "gain_high"),
-    (figures(noise=6.3), "noise"),
-    (figures(phase=50.0), "phase_margin"),
-])
-def test_each_limit_fails_on_its_own_side(sample, failing):
+    sample = figures(40.2, 4.5, 66.0, offset=12.0, inphase=-120.0, quadrature=90.0)
     found = ocba.margins_of(sample, LIMITS)
-    assert found[failing] == pytest.approx(-0.2 if failing.startswith("gain") else
-                                           (-0.05 if failing == "noise" else -5 / 55))
+    bound = stub.BOUND_PPM
+    assert found == pytest.approx({"gain_low": 1.4, "gain_high": 0.6, "noise": 0.25, "phase_margin": 0.2,
+                                   "ac_output_offset_low": 1.2, "ac_output_offset_high": 0.8,
+                                   "cmrr_inphase_low": 1 - 120 / bound, "cmrr_inphase_high": 1 + 120 / bound,
+                                   "cmrr_quadrature_low": 1 + 90 / bound, "cmrr_quadrature_high": 1 - 90 / bound})
+    assert ocba.passes(sample, LIMITS)
+    assert list(ocba.margins_of(sample, stub.YIELD_LIMITS)) == ["gain_low", "gain_high", "noise", "phase_margin"]
+
+
+@pytest.mark.parametrize("sample, failing, margin", [
+    (figures(gain=39.4), "gain_low", -0.2),
+    (figures(gain=40.6), "gain_high", -0.2),
+    (figures(noise=6.3), "noise", -0.05),
+    (figures(phase=50.0), "phase_margin", -5 / 55),
+    (figures(offset=-63.0), "ac_output_offset_low", -0.05),
+    (figures(offset=66.0), "ac_output_offset_high", -0.1),
+    (figures(inphase=-1.5 * stub.BOUND_PPM), "cmrr_inphase_low", -0.5),
+    (figures(inphase=1.25 * stub.BOUND_PPM), "cmrr_inphase_high", -0.25),
+    (figures(quadrature=-1.1 * stub.BOUND_PPM), "cmrr_quadrature_low", -0.1),
+    (figures(quadrature=2 * stub.BOUND_PPM), "cmrr_quadrature_high", -1.0),
+])
+def test_each_limit_fails_on_its_own_side(sample, failing, margin):
+    found = ocba.margins_of(sample, LIMITS)
+    assert found[failing] == pytest.approx(margin)
     assert [name for name, value in found.items() if value < 0] == [failing]
     assert not ocba.passes(sample, LIMITS)
 
 
+@pytest.mark.parametrize("inphase, quadrature, passed, corner", [
+    (250.0, 250.0, True, True),      # 353.6 ppm, 69.0 dB, inside the box only
+    (-250.0, 250.0, True, True),
+    (300.0, -50.0, True, False),     # 304.1 ppm, 70.3 dB
+    (0.0, -316.0, True, False),
+    (320.0, 10.0, False, False),     # outside the box
+])
+def test_common_mode_box_and_disc(inphase, quadrature, passed, corner):
+    sample = figures(inphase=inphase, quadrature=quadrature)
+    assert ocba.passes(sample, LIMITS) == passed
+    assert ocba.outside_disc(sample, LIMITS) == corner
+    assert not ocba.outside_disc(sample, stub.YIELD_LIMITS)
+
+
 @pytest.mark.parametrize("sample", [
-    {"gain_db": 40.0, "vn_uvrms": 3.0},
+    {"gain_db": 40.0, "vn_uvrms": 3.0, "pm_deg": 70.0, "out_offset_mv": 1.0, "cm_inphase_ppm": 10.0},
     figures(noise="3,0 uV"),
     figures(phase=float("nan")),
     figures(gain=None),
+    figures(inphase="-"),
+    figures(offset=float("inf")),
 ])
 def test_missing_or_garbled_figure_fails(sample):
     with pytest.raises(ValueError):
@@ -55,6 +88,40 @@ def test_limits_file_without_a_row_fails(tmp_path):
     path.write_text('[[spec]]\nname = "gain"\nfigure = "ac.gain_db"\nmin = 39.5\nmax = 40.5\n')
     with pytest.raises(ValueError, match="noise"):
         ocba.load_limits(path)
+
+
+def limits_case(tmp_path, offset_row, cmrr_row='[[spec]]\nname = "cmrr"\nfigure = "cmrr.cmrr_db"\nmin = 60\n'):
+    """A configuration whose own offset row and an included file's rows stand in for the project's."""
+    included = tmp_path / "limits.toml"
+    rows = (stub.ROOT / "signoff" / "laibex.limits.toml").read_text().split("[[spec]]")
+    kept = [row for row in rows[1:] if 'name = "cmrr"' not in row]
+    included.write_text(rows[0] + "".join(f"[[spec]]{row}" for row in kept) + cmrr_row)
+    path = tmp_path / "configuration.toml"
+    path.write_text(f'include = "{included}"\n' + offset_row)
+    return path
+
+
+def test_each_bound_is_read_from_its_own_file(tmp_path):
+    path = limits_case(tmp_path, '[[spec]]\nname = "ac_output_offset"\nfigure = "ac.out_offset_mv"\nmin = -25\nmax = 35\n')
+    found = {limit.figure: limit for limit in ocba.load_limits(path, ocba.SEARCH_ROWS)}
+    assert (found["out_offset_mv"].low, found["out_offset_mv"].high) == (-25, 35)
+    assert found["cm_inphase_ppm"].high == pytest.approx(1000.0)
+    assert found["cm_quadrature_ppm"].low == pytest.approx(-1000.0)
+
+
+@pytest.mark.parametrize("offset_row, cmrr_row, message", [
+    ("", '[[spec]]\nname = "cmrr"\nfigure = "cmrr.cmrr_db"\nmin = 70\n', "ac_output_offset"),
+    ('[[spec]]\nname = "ac_output_offset"\nfigure = "out_offset_mv"\nmin = -60\nmax = 60\n',
+     '[[spec]]\nname = "cmrr"\nfigure = "cmrr.cmrr_db"\nmin = 70\n', "bench.name"),
+    ('[[spec]]\nname = "ac_output_offset"\nfigure = "ac.out_offset_mv"\nmin = -60\nmax = 60\n',
+     '[[spec]]\nname = "cmrr"\nfigure = "cmrr.cmrr_db"\nmax = 70\n', "minimum in dB"),
+    ('[[spec]]\nname = "gain"\nfigure = "ac.gain_db"\nmin = 39\nmax = 41\n',
+     '[[spec]]\nname = "cmrr"\nfigure = "cmrr.cmrr_db"\nmin = 70\n', "both"),
+])
+def test_missing_or_garbled_row_fails(tmp_path, offset_row, cmrr_row, message):
+    path = limits_case(tmp_path, offset_row, cmrr_row)
+    with pytest.raises(ValueError, match=message):
+        ocba.load_limits(path, ocba.SEARCH_ROWS)
 
 
 # BETA POSTERIOR
@@ -83,8 +150,9 @@ def test_uncorrelated_samples_give_the_product_of_the_figures():
                 * norm.cdf(2.0 / spread) * norm.cdf(10.0 / (4.0 * spread)))
     found = ocba.estimate(samples, LIMITS)
     assert found.yield_estimate == pytest.approx(expected, abs=1e-6)
-    assert found.means == pytest.approx({"gain_db": 40.0, "vn_uvrms": 4.0, "pm_deg": 65.0})
-    assert found.spreads == pytest.approx({"gain_db": 0.2 * spread, "vn_uvrms": spread, "pm_deg": 4.0 * spread})
+    fixed = {"out_offset_mv": 0.0, "cm_inphase_ppm": 0.0, "cm_quadrature_ppm": 0.0}
+    assert found.means == pytest.approx({"gain_db": 40.0, "vn_uvrms": 4.0, "pm_deg": 65.0} | fixed)
+    assert found.spreads == pytest.approx({"gain_db": 0.2 * spread, "vn_uvrms": spread, "pm_deg": 4.0 * spread} | fixed)
     assert (found.samples, found.passes) == (4, 4)
 
 
@@ -249,3 +317,82 @@ def test_candidates_far_beyond_the_floor_still_rank(order):
     assert levels[0] == pytest.approx(60, rel=1e-3)
     assert levels[1] == pytest.approx(80, rel=1e-3)
     assert first.yield_estimate == second.yield_estimate == 1.0
+
+
+# EXTRAPOLATION
+@pytest.mark.parametrize("steps, deepest", [((-1, -1, -1, 3), 1.5), ((1, 1, 1, -3), 0.5)])
+def test_sampled_sigma_follows_the_limit_direction(steps, deepest):
+    # Noise of mean 4 and spread 1 has a maximum only, so a sample 1.5 spreads
+    # below the mean goes nowhere toward its limit.
+    found = ocba.estimate([figures(noise=4 + 0.5 * step) for step in steps], LIMITS)
+    assert found.spreads["vn_uvrms"] == pytest.approx(1.0)
+    assert found.sampled_sigma == pytest.approx(deepest)
+    assert found.sigma_level == pytest.approx(2.0, abs=1e-6)
+    assert found.extrapolated
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_sampled_sigma_takes_the_deeper_side_of_a_window(sign):
+    # Gain of spread 0.2 dB: 1.5 spreads toward one bound, 0.5 toward the other.
+    found = ocba.estimate([figures(gain=40 + sign * 0.1 * step) for step in (-1, -1, -1, 3)], LIMITS)
+    assert found.sampled_sigma == pytest.approx(1.5)
+    assert found.sigma_level == pytest.approx(norm.ppf(2 * norm.cdf(2.5) - 1), abs=1e-6)
+    assert found.extrapolated
+
+
+def test_level_inside_the_samples_is_not_extrapolated():
+    # One sample at 6.5 uV lies beyond the 6 uV limit, at 1.5 spreads, and the level is 1.0.
+    found = ocba.estimate([figures(noise=5 + 0.5 * step) for step in (-1, -1, -1, 3)], LIMITS)
+    assert found.sampled_sigma == pytest.approx(1.5)
+    assert found.sigma_level == pytest.approx(1.0, abs=1e-6)
+    assert not found.extrapolated
+    assert found.passes == 3
+
+
+@pytest.mark.parametrize("steps, deepest, passed", [((-1, -1, -1, 3), 0.5, 0), ((1, 1, 1, -3), 1.5, 1)])
+def test_failing_mean_is_measured_toward_the_passing_side(steps, deepest, passed):
+    # Noise of mean 7 and spread 1 misses the 6 uV limit, at a sigma level of -1.
+    found = ocba.estimate([figures(noise=7 + 0.5 * step) for step in steps], LIMITS)
+    assert found.sigma_level == pytest.approx(-1.0, abs=1e-6)
+    assert found.sampled_sigma == pytest.approx(deepest)
+    assert found.extrapolated == (deepest < 1)
+    assert found.passes == passed
+
+
+def test_fixed_figures_reach_no_depth():
+    assert ocba.estimate([figures()] * 4, LIMITS).sampled_sigma == 0.0
+
+
+# FOLDED COMMON-MODE GAIN
+def folded_pair():
+    # Centred at zero, both tails fail: 2 Phi(316.23/90) - 1 = 99.956%, sigma level 3.33.
+    # Off centre, one tail fails: Phi((316.23 - 180)/52) = 99.56%, sigma level 2.62.
+    return stub.common_mode(0.0, 90.0), stub.common_mode(180.0, 52.0)
+
+
+def test_folded_pair_true_yields():
+    centred, offset = folded_pair()
+    bound = stub.BOUND_PPM
+    assert centred.true_yield() == pytest.approx(2 * norm.cdf(bound / 90) - 1, rel=1e-9)
+    assert offset.true_yield() == pytest.approx(norm.cdf((bound - 180) / 52) - norm.cdf((-bound - 180) / 52), rel=1e-9)
+    assert centred.true_yield() == pytest.approx(0.999558, abs=1e-6)
+    assert offset.true_yield() == pytest.approx(0.995600, abs=1e-6)
+
+
+def db_fit_level(samples):
+    """A normal fit of CMRR in dB against 70 dB, kept here to show its fault on a signed figure near zero."""
+    levels = np.array([-20 * math.log10(math.hypot(sample["cm_inphase_ppm"], sample["cm_quadrature_ppm"]) / ocba.PPM)
+                       for sample in samples])
+    return (levels.mean() - 70) / levels.std(ddof=1)
+
+
+def test_signed_fit_ranks_the_folded_pair_and_the_db_fit_does_not():
+    pair = folded_pair()
+    names = ("centred", "offset")
+    samples = {name: [candidate.draw(ocba.sample_seed(name, draw)) for draw in range(2000)]
+               for name, candidate in zip(names, pair)}
+    assert db_fit_level(samples["offset"]) > db_fit_level(samples["centred"])
+    found = {name: ocba.estimate(samples[name], LIMITS) for name in samples}
+    assert found["centred"].sigma_level > found["offset"].sigma_level
+    for name, candidate in zip(names, pair):
+        assert abs(found[name].sigma_level - norm.ppf(candidate.true_yield())) < 3 * found[name].sigma_level_error

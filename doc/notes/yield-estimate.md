@@ -10,3 +10,13 @@ We met two more faults on the stub. Neither came from a simulation of the circui
 ## Ties at the ceiling on the real circuit
 
 The first full search on the eight OTA candidates (n0 = 10, Δ = 16, T = 400 at tt, schematic) reported every candidate at a sigma level of exactly 37 with zero error, a probability of being best of 1/8 each, and the first candidate as winner by its place in the file. Every candidate sits 60 to 90 sigma from its nearest limit (the gain, 0.36 dB above 39.5 dB with a spread of about 0.005 dB), so the sum of the single tails underflowed to zero and the level was clipped at 37. The tails are now summed as logarithms and the level is found from the logarithm by bisection, so such candidates still rank. `test_candidates_far_beyond_the_floor_still_rank` in tests/test_ocba.py keeps a pair at 60 and 80 sigma in both orders. The search of record then picked pair300_l3_cc3 at 89 sigma with a probability of being best of 0.51.
+
+## Every row that mismatch moves
+
+That record shows the search ranking on a figure that mismatch barely moves. Every candidate passed every sample, so each sigma level was the tail of a normal fit far beyond any sampled margin, and the order followed how close the mean gain lay to 40.0 dB. The search's pass now covers every row that mismatch moves at tt: gain, noise and phase margin as before, the output offset of the ac bench (the ac_output_offset row, ± 60 mV) and the CMRR of 70 dB. Each bound is read from the file that holds its row, and the leaf cells of the candidate netlist come from the sign-off configuration's library.
+
+CMRR in dB is skewed near balance, so the search fits the signed common-mode gain relative to the differential gain, in phase and in quadrature, each against ± 316 ppm. On 2,000 stub samples, a pair with in-phase gains of N(0, 90) ppm (true yield 99.956%) and N(180, 52) ppm (99.56%) fits in that order on the signed figures, while a normal fit of the same samples in dB puts them the other way round (`test_signed_fit_ranks_the_folded_pair_and_the_db_fit_does_not` in tests/test_ocba.py). The two bounds form a box, which holds the row's disc and reaches past it at the corners. We use the box both in the pass of one sample and in the fit, so the pass count and the fit judge the same region, and the record counts the samples that land in the corners (cmrr_box_corner).
+
+The record now gives sampled_sigma, the largest normalised margin that any sample reached toward a limit, and marks with extrapolated = 1 every candidate whose sigma level lies beyond it. The sign-off's yield bench still judges gain, noise and phase margin alone on the ac, noise and loop decks. The search runs the cmrr deck as well, through `sample.py --search`.
+
+The CI search in tests/test_yield_search.py (`python3 sizing/search.py --n0 3 --delta 2 --budget 12 --candidates pair300_l2_cc3,pair300_l3_cc3 --workers 2`, schematic, tt) now runs the cmrr deck on every sample and took 25 s. Both candidates failed every sample there on the in-phase bound, with means of 1279 and 946 ppm, which is the first stage's systematic imbalance. The search of record has not been rerun since, so sizing/record.csv still holds the earlier columns.
