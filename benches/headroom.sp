@@ -29,28 +29,16 @@ echo "sum_offset_mv = $&sum_offset_mv"
 echo "out_offset_mv = $&out_offset_mv"
 
 * OPERATING POINT OF THE STACKS
-* Device names hold on the schematic only; the extracted OTA needs --schematic.
+* Only node voltages and the vdd_tail source are read here, because devices
+* are renumbered on the extracted OTA. benches/devices.sp reads the devices.
 let tail_ua = i(vtail)*1e6
-let tail_id_ua = abs(@m.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
-let tail_agree_pct = 100*abs(tail_id_ua/tail_ua - 1)
 let pair_vsg_mv = (v(xota.tail) - v(sum_p))*1e3
 let tail_vsd_mv = (v(vdd_tail) - v(xota.tail))*1e3
-let tail_margin_mv = tail_vsd_mv - 1e3*abs(@m.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let push_margin_mv = 1e3*(v(vdd) - v(out) - abs(@m.xota.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let pull_margin_mv = 1e3*(v(out) - abs(@m.xota.xm10.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-let output_quiescent_ua = abs(@m.xota.xm10.msky130_fd_pr__nfet_01v8_lvt[id])*1e6
 echo "tail_ua = $&tail_ua"
-echo "tail_id_ua = $&tail_id_ua"
-echo "tail_agree_pct = $&tail_agree_pct"
 echo "pair_vsg_mv = $&pair_vsg_mv"
 echo "tail_vsd_mv = $&tail_vsd_mv"
-echo "tail_margin_mv = $&tail_margin_mv"
-echo "push_margin_mv = $&push_margin_mv"
-echo "pull_margin_mv = $&pull_margin_mv"
-echo "output_quiescent_ua = $&output_quiescent_ua"
 
 * FIRST-STAGE BALANCE
-* Net names hold on the extracted OTA too.
 let balance_mv = (v(xota.stage1) - v(xota.mirror))*1e3
 let pair_vsd_mirror_mv = (v(xota.tail) - v(xota.mirror))*1e3
 let pair_vsd_stage1_mv = (v(xota.tail) - v(xota.stage1))*1e3
