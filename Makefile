@@ -5,16 +5,20 @@ BENCH ?= ac
 CORNER ?= tt
 WORKERS ?= $(shell nproc)
 
-.PHONY: all build test signoff sim recovery yield-search plots ci clean
+.PHONY: all build test signoff sim recovery yield-search plots layout-plot ci clean
 
 all: build
 
 # BUILD
-build: build/circuits/laibex_input_cap.spice
+build: build/circuits/laibex_input_cap.spice build/gds/laibex_ota.gds
 
 build/circuits/laibex_input_cap.spice: circuits/input_cap.py
 	mkdir -p build/circuits
 	$(PYTHON) circuits/input_cap.py $@
+
+build/gds/laibex_ota.gds: layout/laibex_ota.py
+	mkdir -p build/gds
+	$(PYTHON) layout/laibex_ota.py $@
 
 # TESTS
 test: build
@@ -42,6 +46,9 @@ yield-search: build
 
 plots:
 	$(PYTHON) doc/plots/make_plots.py
+
+layout-plot: build/gds/laibex_ota.gds
+	$(PYTHON) doc/plots/ota_layout.py build/gds/laibex_ota.gds doc/plots/ota_layout.png
 
 ci: build test signoff
 

@@ -49,13 +49,4 @@ XM12 push settle_bar vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218
 XM13 settle_bar settle vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM14 settle_bar settle vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ESTIMATED WIRE LOADS
-* Estimates until the block is drawn; the extracted netlist replaces them.
-Cwire_tail tail vss 10f
-Cwire_mirror mirror vss 5f
-Cwire_stage1 stage1 vss 5f
-Cwire_push push vss 3f
-Cwire_out out vss 10f
-Cwire_iref iref vss 10f
-
 .ends laibex_ota
