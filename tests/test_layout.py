@@ -1,0 +1,45 @@
+import sys
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
+import laibex_ota  # noqa: E402
+
+
+def test_load_units_in_a_three_by_three_checkerboard():
+    assert laibex_ota.checkerboard(4, 4, 1) == ["aba", "bcb", "aba"]
+
+
+@pytest.mark.parametrize("counts", [(4, 4, 1), (2, 2, 1), (3, 3, 1), (6, 6, 2), (5, 3, 1), (3, 5, 1)])
+def test_checkerboard_keeps_every_unit(counts):
+    letters = Counter("".join(laibex_ota.checkerboard(*counts)))
+    assert (letters["a"], letters["b"], letters["c"]) == counts
+
+
+def test_chain_splits_into_equal_segments_that_turn():
+    segments = laibex_ota.chain(("top", "vss"), 300, "r3")
+    assert len(segments) == 8
+    assert sum(length for *_, length in segments) == pytest.approx(300)
+    assert segments[0][0] == "top" and segments[-1][0] == "vss"
+    # Each turn is at the same end of two neighbouring segments.
+    for left, right in zip(segments, segments[1:]):
+        assert set(left[:2]) & set(right[:2])
+
+
+def test_short_resistor_stays_one_segment():
+    assert laibex_ota.chain(("a", "b"), 20, "r") == [("a", "b", 20)]
+
+
+def test_tracks_shared_only_by_spans_apart():
+    placed = laibex_ota.share_tracks([("x", 0, 1000), ("y", 500, 2000), ("z", 1500, 3000)], 0, 800)
+    track = {net: y for net, _, _, y in placed}
+    assert track["x"] == track["z"] != track["y"]
+
+
+def test_widened_trunks_keep_apart():
+    wide = laibex_ota.widen([("x", 1000, 2000, 0), ("y", 5000, 6000, 0)], 0, 9000)
+    (_, x1, x2, _), (_, y1, y2, _) = sorted(wide, key=lambda t: t[1])
+    assert (x1, y2) == (0, 9000)
+    assert y1 - x2 >= laibex_ota.TRUNK
