@@ -6,17 +6,17 @@ import klayout.db as db
 # DEVICE SIZES (um), as in circuits/laibex_ota.spice
 # A MOS is (model, total width, length, fingers); a resistor is (width, length).
 PAIR = ("pfet_01v8_lvt", 100, 3, 4)        # XM3, XM4
-LOAD = ("nfet_01v8", 80, 20, 8)            # XM5, XM6
-PUSH_COPY = ("nfet_01v8", 20, 20, 2)       # XM7
+LOAD = ("nfet_01v8_lvt", 80, 10, 8)        # XM5, XM6
+PUSH_COPY = ("nfet_01v8_lvt", 20, 10, 2)   # XM7
 REFERENCE = ("pfet_01v8_lvt", 8, 4, 2)     # XM1
 TAIL = ("pfet_01v8_lvt", 64, 4, 16)        # XM2
 PUSH_DIODE = ("pfet_01v8_lvt", 8, 4, 2)    # XM8
 PUSH = ("pfet_01v8_lvt", 24, 4, 6)         # XM9
-PULL = ("nfet_01v8", 32, 8, 4)             # XM10
+PULL = ("nfet_01v8_lvt", 16, 8, 2)         # XM10
 HOLD_N = ("nfet_01v8", 0.42, 0.5, 1)       # XM11, XM14
 HOLD_P = ("pfet_01v8", 0.42, 0.5, 1)       # XM12, XM13
-DEGENERATION = (1, 75)                     # XR1, XR2
-COPY_DEGENERATION = (1, 300)               # XR3
+DEGENERATION = (1, 42)                     # XR1, XR2
+COPY_DEGENERATION = (1, 168)               # XR3
 MILLER = (39, 39)                          # XCC
 RESISTOR_SEGMENT = 37.5                    # longest straight piece of a poly resistor
 TAIL_ROWS = 2
@@ -561,9 +561,11 @@ def build():
     supply = block([hold_p, stage_row] + tail_rows, "vdd", "n", well=True)
 
     # PULL AND HOLD-OFF NMOS
-    pull_row = mos_row([device(PULL, "stage1", "out", "vss"), device(HOLD_N, "settle", "stage1", "vss"),
-                        device(HOLD_N, "settle", "settle_bar", "vss")], trunks_inside=False)
-    pull = block([pull_row], "vss", "p")
+    # The pull is lvt and the hold-off is not, so they take a row each.
+    pull_row = mos_row([device(PULL, "stage1", "out", "vss")], trunks_inside=False)
+    hold_n = mos_row([device(HOLD_N, "settle", "stage1", "vss"), device(HOLD_N, "settle", "settle_bar", "vss")],
+                     trunks_inside=False)
+    pull = block([hold_n, pull_row], "vss", "p")
 
     cap = mim("stage1", "out", *MILLER)
     return {"pair": pair, "load": load, "bank": bank, "supply": supply, "pull": pull, "cap": cap}
