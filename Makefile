@@ -30,11 +30,14 @@ signoff: build
 sim: build
 	signoff sim signoff/laibex.toml $(BENCH) --corner $(CORNER)
 
-# Electrode-step recovery, a record of up to 2e5 s at each corner
+# Settle after an electrode step and at power-up, at 0 and 70 C at every
+# corner. Every corner runs before a failure is returned.
 recovery: build
+	@status=0; \
 	for corner in tt ss_cold ss_hot ff_hot; do \
-		signoff sim signoff/laibex.toml recovery --corner $$corner || exit 1; \
-	done
+		signoff sim signoff/laibex.toml recovery --corner $$corner --at temp=0,70 || status=1; \
+	done; \
+	exit $$status
 
 # YIELD SEARCH
 yield-search: build

@@ -2,7 +2,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-BLOCKS = ("laibex_ota", "laibex_bias", "laibex_pseudores", "laibex_input_cap", "laibex_feedback")
+BLOCKS = ("laibex_ota", "laibex_bias", "laibex_pseudores", "laibex_input_cap", "laibex_feedback",
+          "laibex_settle_switch", "laibex_output_switch")
 
 # Layout factors over the drawn device area, until the blocks are drawn:
 # MIM units sit on a 12 um pitch for 10 um plates, and transistors and
@@ -64,7 +65,7 @@ def main():
     total = 0.0
     print("| block | MIM, um2 | other devices, um2 | estimate, um2 |")
     print("|---|---|---|---|")
-    counts = {"laibex_input_cap": 2, "laibex_pseudores": 2}
+    counts = {"laibex_input_cap": 2, "laibex_pseudores": 2, "laibex_settle_switch": 2}
     for block in BLOCKS:
         mim, other = block_area(ROOT / "circuits" / f"{block}.spice")
         estimate = MIM_FACTOR * mim + DEVICE_FACTOR * other

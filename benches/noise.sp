@@ -1,6 +1,7 @@
 * laibex noise: input-referred noise from 0.5 Hz to 1 kHz
 .include ../circuits/laibex_channel.spice
 .include ../circuits/laibex_pseudores.spice
+.include ../circuits/laibex_settle_switch.spice
 .include fixture.spice
 
 * SUPPLY AND REFERENCE
@@ -24,6 +25,15 @@ Vstring string_a string_b 1m
 Vstring_ref string_b 0 0.65
 xstring string_a string_b string_b string_b string_b string_b 0 laibex_pseudores
 
+* SWITCH REPLICA
+* An open settle switch with 1 mV across, on its own supply and settle drive,
+* gives the resistance of its zero-bias junction in the same way.
+Vswitch switch_a switch_b 1m
+Vswitch_ref switch_b 0 0.65
+Vswitch_supply switch_supply 0 {vdd}
+Vswitch_settle switch_settle 0 0
+xswitch switch_a switch_b switch_settle switch_supply 0 laibex_settle_switch
+
 * UNIT CAPACITOR REPLICA
 Vunit unit_top 0 dc 0 ac 1
 Xunit unit_top 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -40,6 +50,10 @@ echo "out_offset_mv = $&out_offset_mv"
 let r_junction_tohm = r_junction/1e12
 echo "r_junction_tohm = $&r_junction_tohm"
 set r_junction = "$&r_junction"
+let r_switch = 1e-3/abs(i(vswitch))
+let r_switch_tohm = r_switch/1e12
+echo "r_switch_tohm = $&r_switch_tohm"
+set r_switch = "$&r_switch"
 
 ac lin 1 1k 1k
 let c_unit = abs(i(vunit))/(2*pi*1e3)
@@ -53,18 +67,22 @@ let vn_sim_uvrms = inoise_total*1e6
 echo "vn_sim_uvrms = $&vn_sim_uvrms"
 print all
 
-* STRING SHOT NOISE
-* BSIM4 leaves the junction shot noise of the strings out of .noise. Near zero
-* bias the first device of a string is a resistor r with 4kT/r of noise current
-* into its summing node. Referred to the input through the band-pass gain, as
-* inoise is, that is 4kT/(r w^2 C1^2) a string, with C1 = 100 units. Two
-* strings add in power.
+* JUNCTION SHOT NOISE
+* BSIM4 leaves the junction shot noise of the strings and of the open settle
+* switches out of .noise. Near zero bias the first device of a string is a
+* resistor r with 4kT/r of noise current into its summing node, and so is the
+* switch's p+ at the node. Referred to the input through the band-pass gain, as
+* inoise is, that is 4kT/(r w^2 C1^2) a junction, with C1 = 100 units. The two
+* strings and the two switches add in power.
 let kt = 1.380649e-23*(273.15 + $temp)
 let c_input = 100*$c_unit
 let vn_strings = sqrt(2*4*kt*(1/0.5 - 1/1e3)/(4*pi^2*$r_junction*c_input^2))
 let vn_strings_uvrms = vn_strings*1e6
 echo "vn_strings_uvrms = $&vn_strings_uvrms"
-let vn_uvrms = sqrt(vn_sim_uvrms^2 + vn_strings_uvrms^2)
+let vn_switches = sqrt(2*4*kt*(1/0.5 - 1/1e3)/(4*pi^2*$r_switch*c_input^2))
+let vn_switches_uvrms = vn_switches*1e6
+echo "vn_switches_uvrms = $&vn_switches_uvrms"
+let vn_uvrms = sqrt(vn_sim_uvrms^2 + vn_strings_uvrms^2 + vn_switches_uvrms^2)
 echo "vn_uvrms = $&vn_uvrms"
 .endc
 .end

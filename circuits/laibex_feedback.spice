@@ -1,5 +1,7 @@
 .include laibex_input_cap.spice
 .include laibex_pseudores.spice
+.include laibex_settle_switch.spice
+.include laibex_output_switch.spice
 
 .subckt laibex_feedback inp inn sum_p sum_n out vcm settle vdd vss
 
@@ -39,6 +41,14 @@ XRD13 tap4 divider13 vss sky130_fd_pr__res_high_po w=0.35 l=500
 XRD14 divider13 divider14 vss sky130_fd_pr__res_high_po w=0.35 l=500
 XRD15 divider14 divider15 vss sky130_fd_pr__res_high_po w=0.35 l=500
 XRD16 divider15 out vss sky130_fd_pr__res_high_po w=0.35 l=500
+
+* SETTLE SWITCHES
+* While settle is high both summing nodes and the output sit at VCM, so C2 is
+* emptied and C1 takes the electrode offset. A switch across C2 would close the
+* OTA in unity feedback, where it oscillates, so there is none.
+xsettle_p sum_p vcm settle vdd vss laibex_settle_switch
+xsettle_n sum_n vcm settle vdd vss laibex_settle_switch
+xsettle_out out vcm settle vdd vss laibex_output_switch
 
 * ESTIMATED PARASITICS
 * The MIM card has no bottom plate, so these are estimates until the block is
