@@ -128,9 +128,18 @@ Each case was run in the shortest simulation that shows it, on the schematic.
        10.6 s at ff_hot, 15.0 s at ss_hot, 1,199 s at tt and 18,890 s at
        ss_cold. The power-up case was not run.
      - Blocks use after electrode attachment
-     - Not fixed yet. A reset input with low-leakage switches that settle both
-       summing nodes is needed, with a recovery row at 0 and 70 C.
-     - benches/recovery.sp (make recovery); listed as open in signoff/pending.
+     - A settle input ties both summing nodes and out to vcm and holds the
+       OTA's output stage off. The summing-node switches are lvt PMOS with
+       their n-well on vcm, so they leak only through a zero-bias junction.
+       No switch goes across C2, which would close the OTA in unity
+       feedback. At release the output takes the OTA's input offset times
+       about 101, so the release rows miss at 70 C until that offset is
+       removed.
+     - recovery bench (step and power-up cases) with rows of our own at every
+       corner at 0 and 70 C, within 50 mV while held and 100 mV after
+       release (the release rows are listed in signoff/pending); settle and
+       injection benches with the leakage and charge rows; planted fault
+       settle_well_on_vdd.
    * - R2
      - Each floating well of the string leaks to the substrate several times
        the saturation current of the p+ junctions inside it, so the string

@@ -1,20 +1,20 @@
 # laibex
 
-laibex is a capacitively coupled ECG and EMG amplifier channel in SKY130 for a wearable patch chip. Two electrodes couple through 20.6 pF MIM input capacitors into a two-stage class-AB Miller OTA. One-unit MIM feedback capacitors set 40 dB of gain, PMOS pseudo-resistor strings across them set the lower corner, and a beta-multiplier reference biases the OTA. The channel runs from 1.6 to 2.0 V and 0 to 70 C and drives a 10 pF load. The OTA's sizing was chosen by a Monte Carlo yield search with optimal computing budget allocation (sizing/).
+laibex is a capacitively coupled ECG and EMG amplifier channel in SKY130 for a wearable patch chip. Two electrodes couple through 20.6 pF MIM input capacitors into a two-stage class-AB Miller OTA. One-unit MIM feedback capacitors set 40 dB of gain, PMOS pseudo-resistor strings across them set the lower corner, and a beta-multiplier reference biases the OTA. The channel runs from 1.6 to 2.0 V and 0 to 70 C and drives a 10 pF load. A settle input ties both summing nodes and the output to vcm and holds the OTA's output stage off, so the channel is usable within milliseconds of power-up or an electrode step. The OTA's sizing was chosen by a Monte Carlo yield search with optimal computing budget allocation (sizing/).
 
 ```
  inp ──┤C1├──┬── sum_p ─────────────────────┐
              ├─┤C2├──┐                      │   ┌─────────────┐
-             └─[Rpr]─┴── vcm (wells on vcm)  └───┤+            │
-                                                 │ laibex_ota  ├──┬── out ──┤10 pF
- inn ──┤C1├──┬── sum_n ──────────────────────────┤-            │  │
-             ├─┤C2├───────────────────────────┐  └──────┬──────┘  │
-             └─[Rpr]──────────────────────────┴─────────┼─────────┤
-                wells on taps of a divider from vcm to out          │
-                                                      iref
-                                                 ┌──────┴──────┐
-                                                 │ laibex_bias │
-                                                 └─────────────┘
+             ├─[Rpr]─┤ wells on vcm         └───┤+            │
+             └─[S]───┴── vcm                    │ laibex_ota  ├──┬──┬── out ──┤10 pF
+ inn ──┤C1├──┬── sum_n ─────────────────────────┤-   settle   │  │  └─[S]── vcm
+             ├─┤C2├─────────────────────┐       └──────┬──────┘  │
+             ├─[Rpr]────────────────────┤ wells on taps of a     │
+             └─[S]── vcm                └── divider vcm to out ──┘
+   settle ──► every [S] and the OTA                  iref
+                                                ┌──────┴──────┐
+                                                │ laibex_bias │
+                                                └─────────────┘
 ```
 
 ## Results
@@ -39,6 +39,8 @@ All figures are from the schematic (no block is drawn yet), from `make signoff`,
 | yield on gain, noise and phase margin, 100 samples (stretch) | ≥ 99% | 100% | | |
 | Verilog-A model's f_high against the transistors | within 10% | not built | | |
 
+These figures predate the settle switches. The datasheet gives the settle, leakage, injection and noise figures with the switches in, from `signoff sim` runs. After release the output misses the 100 mV row at 70 C at tt and ff_hot, and for power-up on the ss corner, because it takes the OTA's input offset times about 101.
+
 The sign-off ends SIGNOFF OPEN: every row above is met on the schematic except the model row, which waits for the model, and the stretch CMRR row. Rows of our own also bound every bench's supply current and offsets at every corner. signoff/pending lists every open item with its reason. The whole sign-off took 5 minutes on 8 cores.
 
 ## Setting up and running
@@ -57,7 +59,7 @@ CI runs `.ci/run`, which installs what it uses, prints signoff/pending and runs 
 |---|---|
 | make sim BENCH=ac CORNER=tt | one bench at one corner |
 | make yield-search | the full yield search over sizing/candidates.toml, writing sizing/record.csv |
-| make recovery | the electrode-step recovery bench at every corner |
+| make recovery | the settle recovery bench (electrode step and power-up) at every corner, at 0 and 70 C |
 
 ## Layout of the repository
 
