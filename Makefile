@@ -5,7 +5,7 @@ BENCH ?= ac
 CORNER ?= tt
 WORKERS ?= $(shell nproc)
 
-.PHONY: all build test signoff sim recovery yield-search plots layout-plot ci clean
+.PHONY: all build test signoff sim devices recovery yield-search plots layout-plot ci clean
 
 all: build
 
@@ -33,6 +33,14 @@ signoff: build
 
 sim: build
 	signoff sim signoff/laibex.toml $(BENCH) --corner $(CORNER)
+
+# Device reads by name, which hold on the schematic OTA alone
+devices: build
+	@status=0; \
+	for corner in tt ss_cold ss_hot ff_hot; do \
+		signoff sim signoff/laibex.toml devices --corner $$corner --schematic || status=1; \
+	done; \
+	exit $$status
 
 # Settle after an electrode step and at power-up, at 0 and 70 C at every
 # corner. Every corner runs before a failure is returned.

@@ -7,10 +7,11 @@ XM1 iref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=2 ad=1.16 as=2.32 p
 XM2 tail iref vdd_tail vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=64 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 
 * INPUT PAIR
-* 300 um^2 a side for flicker, W/L of 33 for weak inversion
+* 450 um^2 a side, the yield search's winner, for the output offset
+* W/L of 50 for weak inversion
 * four fingers a side for the ABBA and BAAB rows
-XM3 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt l=3 w=100 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
-XM4 stage1 inp tail tail sky130_fd_pr__pfet_01v8_lvt l=3 w=100 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
+XM3 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt l=3 w=150 nf=4 ad=21.75 as=32.625 pd=151.16 ps=226.74
+XM4 stage1 inp tail tail sky130_fd_pr__pfet_01v8_lvt l=3 w=150 nf=4 ad=21.75 as=32.625 pd=151.16 ps=226.74
 
 * MIRROR LOAD
 * The load is degenerated to cut its flicker noise, which otherwise exceeds

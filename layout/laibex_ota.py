@@ -5,7 +5,7 @@ import klayout.db as db
 
 # DEVICE SIZES (um), as in circuits/laibex_ota.spice
 # A MOS is (model, total width, length, fingers); a resistor is (width, length).
-PAIR = ("pfet_01v8_lvt", 100, 3, 4)        # XM3, XM4
+PAIR = ("pfet_01v8_lvt", 150, 3, 4)        # XM3, XM4
 LOAD = ("nfet_01v8_lvt", 80, 10, 8)        # XM5, XM6
 PUSH_COPY = ("nfet_01v8_lvt", 20, 10, 2)   # XM7
 REFERENCE = ("pfet_01v8_lvt", 8, 4, 2)     # XM1
@@ -591,7 +591,8 @@ def inputs(pair):
 
 
 def place(blocks):
-    """Load along the bottom; pair, resistors, supply devices and capacitor in a row above it."""
+    """Pair up the left side; load along the bottom beside it with the capacitor to its right;
+    resistors, pull and supply devices above the load."""
     top = Shapes()
 
     def put(name, x, y):
@@ -599,14 +600,15 @@ def place(blocks):
         top.add(blocks[name], x - x1, y - y1)
         return x + x2 - x1, y + y2 - y1
 
-    _, load_top = put("load", 0, 0)
+    pair_right, _ = put("pair", 0, 0)
+    x = pair_right + BLOCK_GAP
+    load_right, load_top = put("load", x, 0)
+    put("cap", load_right + BLOCK_GAP, 0)
     y = load_top + BLOCK_GAP
-    x, _ = put("pair", 0, y)
-    x, _ = put("bank", x + BLOCK_GAP, y)
-    middle = x + BLOCK_GAP
+    bank_right, _ = put("bank", x, y)
+    middle = bank_right + BLOCK_GAP
     pull_right, pull_top = put("pull", middle, y)
-    supply_right, _ = put("supply", middle, pull_top + BLOCK_GAP)
-    put("cap", max(pull_right, supply_right) + BLOCK_GAP, y)
+    put("supply", pull_right + BLOCK_GAP, y)
     return top
 
 
