@@ -208,7 +208,8 @@ Changes of the architecture since the plan
      - Margin
      - The pull is sized for weak inversion. Its current follows the push
        copy through the loop.
-     - thd row at every corner; headroom bench prints pull_margin_mv.
+     - thd row at every corner; the devices bench prints pull_margin_mv at
+       rest and pull_bottom_mv at the bottom of the swing.
    * - A3
      - The fix of R2 changes the strings: laibex_pseudores brings its four
        wells out as ports, and an 8 MOhm divider from vcm to out drives the
@@ -228,3 +229,124 @@ Changes of the architecture since the plan
      - A 3.3 pF MIM decouples nbias against supply and substrate steps and
        filters the reference. The core cannot lift it from leakage.
      - startup row at every corner at 0 and 70 C; planted fault no_startup.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read as netlists and run at the locked corners. Each
+case was reproduced in simulation before it was fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - stage1 rested 120 to 158 mV below the mirror node, so the pair halves
+       ran at different V_SD and the tail's common-mode current became a
+       differential one. The nominal CMRR at 50 Hz was 60.7 dB at tt and
+       42.7 dB at ff_hot, and the old pending reason blamed capacitor and
+       junction mismatch, which was not the cause.
+     - Stretch row, product figure
+     - The load, the push copy and the pull are all lvt, and the pull runs
+       at about four times the load's density, so its extra V_GS matches the
+       degeneration drop over temperature and process (see the note on the
+       first-stage balance). The path left after the balance is the tail's
+       output conductance (see the note on the common-mode path).
+     - first_stage_balance (within 10 mV), pair_vsd_mirror and
+       pair_vsd_stage1 (at least 350 mV) and cmrr_nominal (at least 70 dB)
+       rows of our own at every corner; the 30-sample cmrr stretch row.
+   * - V2
+     - After a 300 mV electrode step or power-up the output took 10 s to
+       5 hours to come back, because only the strings discharge C1.
+     - Blocks use
+     - A settle input ties both summing nodes and out to vcm and holds the
+       OTA's output stage off (see R1).
+     - recovery rows of our own at every corner at 0 and 70 C, and the
+       summing-offset rows with settle low.
+   * - V3
+     - Every yield candidate passed every sample, so each sigma level was a
+       normal tail far beyond the samples, and the ranking followed the mean
+       gain.
+     - Defeats the search
+     - The search's pass covers every row that mismatch moves at tt: gain,
+       noise, phase margin, the output offset and the CMRR. The record marks
+       each sigma level beyond the largest sampled margin as extrapolated.
+     - sizing/record.csv of the search of record, and
+       tests/test_yield_search.py, which checks that the OTA holds the
+       winner.
+   * - V4
+     - The output rested 13 to 24 mV below vcm, the OTA's systematic offset
+       gained by 16 through the negative string's first tap.
+     - Margin
+     - As V1. The output offset is now within 1 mV at every corner.
+     - output-offset rows of our own (within 60 mV) on every bench.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - V5
+     - A settle switch across C2n closes the OTA in unity feedback, where
+       the Miller capacitor leaves a negative phase margin and the output
+       sits in a limit cycle of about 0.5 Vpp.
+     - Blocks the settle
+     - No switch across C2. sum_p, sum_n and out each go to vcm through a
+       switch, and the OTA ties the pull's gate to vss and the push's gate
+       to vdd while settle is high.
+     - recovery_step_held and recovery_powerup_held (within 50 mV while
+       held) and the release rows, at every corner at 0 and 70 C.
+   * - V6
+     - A summing-node switch with its junction on vss or on a vdd well leaks
+       about 70 fA at 70 C and moves the summing node by 120 to 240 mV.
+     - Blocks rows
+     - An lvt PMOS with its n-well on vcm, whose p+ at the summing node is
+       at zero bias while open. The noise bench adds its junction noise.
+     - settle_leakage_p and settle_leakage_n (under 1 fA, gmin included),
+       the summing-offset rows with settle low, the noise bench's
+       vn_switches_uvrms, and the planted fault settle_well_on_vdd.
+   * - V7
+     - Lifting stage1 to balance the first stage leaves the pull in triode
+       at the 0.15 V bottom of the swing, and THD reaches 1.1 to 2.4%.
+     - Blocks a row
+     - The mirror node comes down to the pull's gate instead. The ss_cold
+       operating point converges, and the lvt load's larger threshold
+       mismatch is held by its area and degeneration.
+     - thd row at every corner at 1.6 V, devices_pull_saturation on the
+       schematic, and the 30-sample cmrr and output offset spread.
+   * - V8
+     - The CMRR budget took the wrong capacitor term. The kit's MIM
+       mismatch gives C2 about 97 dB worst of 30, and the OTA carries the
+       spread.
+     - Margin
+     - The OTA term is taken from simulation at each corner, with the
+       balance held to 10 mV and 0.35 V of pair V_SD.
+     - cmrr_nominal at every corner and the 30-sample cmrr stretch row.
+   * - V9
+     - Near balance the common-mode gain is a signed normal centred near
+       zero, so a normal fit of CMRR in dB misranks candidates.
+     - Defeats the search
+     - The cmrr deck prints the signed common-mode gain in phase and in
+       quadrature, which the search fits against plus and minus 316 ppm.
+     - tests/test_ocba.py on a folded pair in both orders, and the search
+       of record.
+   * - V10
+     - At release the output takes the OTA's input offset times about 101,
+       which on the unbalanced first cut was 89 to 148 mV.
+     - Margin
+     - The balance of V1 removes the systematic part. The datasheet gives
+       the spread over 30 mismatch samples.
+     - recovery_step_release and recovery_powerup_release (within 100 mV
+       from 1 ms after release) at every corner at 0 and 70 C.

@@ -34,7 +34,7 @@ def closed_loop():
         frequency, (gain,) = columns(simulate("ac", corner) / "ac_gain.txt", 1)
         axes.semilogx(frequency, gain, label=corner)
     axes.set(xlabel="frequency, Hz", ylabel="gain, dB", xlim=(1e-5, 1e7), ylim=(0, 45),
-             title="Closed-loop gain, schematic (ac bench)")
+             title="Closed-loop gain, extracted OTA (ac bench)")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
@@ -47,7 +47,7 @@ def loop_gain():
         frequency, (level, angle) = columns(simulate("loop", corner) / "loop_gain.txt", 2)
         magnitude.semilogx(frequency, level, label=corner)
         phase.semilogx(frequency, angle, label=corner)
-    magnitude.set(ylabel="loop gain, dB", title="Loop gain by Tian's injection, schematic (loop bench)")
+    magnitude.set(ylabel="loop gain, dB", title="Loop gain by Tian's injection, extracted OTA (loop bench)")
     phase.set(xlabel="frequency, Hz", ylabel="phase, deg")
     for axes in (magnitude, phase):
         axes.grid(True, which="both", linewidth=0.3)

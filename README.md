@@ -19,29 +19,30 @@ laibex is a capacitively coupled ECG and EMG amplifier channel in SKY130 for a w
 
 ## Results
 
-All figures in this table are from the schematic, from `make signoff`, which runs `signoff run signoff/laibex.toml` over the locked corners tt (1.8 V, 27 C), ss_cold (1.6 V, 0 C), ss_hot (1.6 V, 70 C) and ff_hot (2.0 V, 70 C). The datasheet in doc/datasheet.md gives every corner.
+The OTA is drawn, and every figure in this table simulates the channel with the extracted OTA and the other blocks as schematics. They come from `make signoff`, which runs `signoff run` on both configurations in signoff/, over the locked corners tt (1.8 V, 27 C), ss_cold (1.6 V, 0 C), ss_hot (1.6 V, 70 C) and ff_hot (2.0 V, 70 C). The datasheet in doc/datasheet.md gives every corner.
 
 | row | limit | tt | worst | worst corner |
 |---|---|---|---|---|
-| midband gain at 100 Hz | 40 ± 0.5 dB | 39.88 dB | 39.88 dB | tt |
-| input-referred noise, 0.5 Hz to 1 kHz | < 6 uVrms | 2.30 uVrms | 3.97 uVrms | ff_hot |
-| lower -3 dB corner | < 2 Hz | 0.8 mHz | 0.090 Hz | ff_hot |
-| upper -3 dB corner | > 5 kHz | 33.0 kHz | 25.9 kHz | ss_cold |
-| phase margin | ≥ 55° | 84.8° | 84.3° | ff_hot |
-| THD at 1 Vpp, 1 kHz, 1.6 V | < 1% | 0.052% | 0.112% | ff_hot |
-| THD after 12 s of the same tone (a row of our own) | < 1% | 0.093% | 0.093% | tt |
-| input-referred PSRR at 1 kHz | ≥ 60 dB | 75.9 dB | 68.6 dB | ff_hot |
-| supply current, whole channel | < 20 uA at tt | 15.2 uA | | |
-| tail headroom at 1.6 V | ≥ 50 mV | 127.8 mV | 73.4 mV | ss_cold |
-| start-up after a 10 us ramp | ≤ 100 us | 10.0 us | 10.0 us | tt at 0 C |
-| gain of a 1 kHz tone over a 300 mV electrode offset (transient) | 40 ± 0.5 dB | 39.88 dB | 39.88 dB | tt |
-| CMRR at 50 Hz, 30 mismatch samples (stretch) | ≥ 70 dB | 58.4 dB worst sample | | missed |
+| midband gain at 100 Hz | 40 ± 0.5 dB | 39.84 dB | 39.83 dB | ff_hot |
+| input-referred noise, 0.5 Hz to 1 kHz | < 6 uVrms | 2.14 uVrms | 4.05 uVrms | ff_hot |
+| lower -3 dB corner | < 2 Hz | 0.8 mHz | 0.089 Hz | ff_hot |
+| upper -3 dB corner | > 5 kHz | 32.1 kHz | 24.9 kHz | ss_cold |
+| phase margin | ≥ 55° | 85.7° | 85.0° | ff_hot |
+| THD at 1 Vpp, 1 kHz, 1.6 V | < 1% | 0.078% | 0.162% | ff_hot |
+| THD after 12 s of the same tone (a row of our own) | < 1% | 0.146% | 0.146% | tt |
+| input-referred PSRR at 1 kHz | ≥ 60 dB | 83.8 dB | 80.6 dB | ss_cold |
+| supply current, whole channel | < 20 uA at tt | 15.3 uA | | |
+| tail headroom at 1.6 V | ≥ 50 mV | 141.6 mV | 84.9 mV | ss_cold |
+| start-up after a 10 us ramp | ≤ 100 us | 10.0 us at 0 C | 10.0 us | tt at 0 C |
+| gain of a 1 kHz tone over a 300 mV electrode offset (transient) | 40 ± 0.5 dB | 39.84 dB | 39.83 dB | ff_hot |
+| first-stage balance (a row of our own) | within 10 mV | −2.5 mV | −5.3 mV | ss_hot |
+| CMRR at 50 Hz, nominal circuit (a row of our own) | ≥ 70 dB | 85.8 dB | 83.5 dB | ff_hot |
+| output within 100 mV of vcm from 1 ms after settle (rows of our own) | ≤ 100 mV | 39.3 mV | 43.9 mV | ff_hot at 0 C |
+| CMRR at 50 Hz, 30 mismatch samples (stretch) | ≥ 70 dB | 82.9 dB worst sample | | |
 | yield on gain, noise and phase margin, 100 samples (stretch) | ≥ 99% | 100% | | |
 | Verilog-A model's f_high against the transistors | within 10% | not built | | |
 
-These figures predate the settle switches. The datasheet gives the settle, leakage, injection and noise figures with the switches in, from `signoff sim` runs. After release the output misses the 100 mV row at 70 C at tt and ff_hot, and for power-up on the ss corner, because it takes the OTA's input offset times about 101.
-
-The sign-off ends SIGNOFF OPEN: every row above is met on the schematic except the model row, which waits for the model, and the stretch CMRR row. Rows of our own also bound every bench's supply current and offsets at every corner. signoff/pending lists every open item with its reason. The whole sign-off took 5 minutes on 8 cores.
+The channel's sign-off ends SIGNOFF OPEN. Every row above is met except the model row, which waits for the model, and the rows of the devices bench, which reads devices by name and so runs on the schematic OTA alone (`make devices`). signoff/pending lists both with their reasons. The OTA's own sign-off ends SIGNOFF PASS. Rows of our own also bound every bench's supply current and offsets at every corner, and the settle switches' leakage and charge injection.
 
 ## Drawn OTA
 
@@ -51,11 +52,11 @@ signoff/laibex_ota.toml judges the cell alone. `signoff run signoff/laibex_ota.t
 
 | check | result |
 |---|---|
-| area (bounding box) | 13,311 um² (140.8 x 94.5 um) |
+| area (bounding box) | 11,088 um² (138.1 x 80.3 um) |
 | DRC, KLayout and Magic decks | no error |
 | LVS | 18 devices and 8 ports match |
-| wiring capacitance, extracted | 1,091 fF |
-| ota_supply_current, extracted OTA at tt (limit 20 uA) | 13.12 uA |
+| wiring capacitance, extracted | 1,040 fF |
+| ota_supply_current, extracted OTA at tt (limit 20 uA) | 13.25 uA |
 | planted pair gate swap | caught by LVS |
 
 ## Setting up and running
@@ -75,6 +76,7 @@ CI runs `.ci/run`, which installs what it uses, prints signoff/pending and runs 
 | make sim BENCH=ac CORNER=tt | one bench at one corner |
 | make yield-search | the full yield search over sizing/candidates.toml, writing sizing/record.csv |
 | make recovery | the settle recovery bench (electrode step and power-up) at every corner, at 0 and 70 C |
+| make devices | the device reads by name (tail reading, pull saturation) on the schematic OTA at every corner |
 | make layout-plot | redraws doc/plots/ota_layout.png from the built OTA layout |
 
 ## Layout of the repository

@@ -78,3 +78,9 @@ The recovery bench runs two cases in one transient of 40 ms. In the first, one e
 ss_cold and ss_hot differ only in temperature, so each ss line stands for both corners. At the end of the pulse both summing nodes sit within 0.03 mV of vcm at every corner, so C1 has taken the step.
 
 The release figure misses 100 mV at 70 C at tt and ff_hot, and for power-up on the ss corner. The output lands at the OTA's input offset times about 101 (1.1 mV at tt and 1.5 mV at ff_hot, 70 C), because C2n starts empty, and only then relaxes toward 16·(1 + r_j/r_switch) times the offset over the strings' time constant, seconds at 70 C. Over the 40 ms record it moves back by up to 7.4 mV after the step and up to 2.9 mV after power-up. The charge injection is at most 1.5 mV of this. The balance of the first stage, which removes the OTA's systematic offset, is what can bring this row in.
+
+## After the first-stage balance
+
+The figures above were taken on the first cut's unbalanced OTA. With the balanced OTA, the pair of 450 um² a side and the OTA extracted from its layout, `make signoff` gives a release figure of 31.7 to 43.9 mV for the step and 22.5 to 36.7 mV for power-up over the four corners at 0 and 70 C, and every recovery row is met. The output now rests within 1 mV of vcm at every corner on every bench. The leakage and injection figures are unchanged, since they depend on the switch alone.
+
+Over 30 mismatch samples at tt the release figure spreads from 6.8 to 202 mV for the step and from 1.7 to 205 mV for power-up, because each sample's input offset is multiplied by about 101 (`signoff sim signoff/laibex.toml recovery --corner tt --samples 30`, extracted OTA). The datasheet gives this spread.
