@@ -13,6 +13,7 @@ import sample  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "sizing"
 SIX_CELLS = CASES / "six_cells.toml"
+FOUR_CELLS = CASES / "four_cells.toml"
 
 
 @pytest.fixture
@@ -30,13 +31,17 @@ def run_sample(folder, *more, environment=None):
 
 
 def run_copy(folder, *more, cells=CASES / "cells.spice"):
+    """sample.py on the fake set, with the four-cell case configuration unless the test names another."""
+    if "--configuration" not in more:
+        more = (*more, "--configuration", str(FOUR_CELLS))
     return run_sample(folder, "--header", str(folder / "header.spice"), "--netlist", str(cells),
                       "--dir", str(folder / "run"), "--benches", str(folder / "benches"), *more)
 
 
 # DECKS
 def test_flatten_drops_leaf_cells_and_inlines_the_rest():
-    text = sample.build_deck(CASES / "benches" / "ac.sp", "/run/header.spice", "/run/cells.spice", netlist.leaf_cells())
+    text = sample.build_deck(CASES / "benches" / "ac.sp", "/run/header.spice", "/run/cells.spice",
+                             netlist.leaf_cells(FOUR_CELLS))
     lines = text.split("\n")
     assert lines[0].startswith("* fake ac deck")
     assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
@@ -45,7 +50,7 @@ def test_flatten_drops_leaf_cells_and_inlines_the_rest():
     assert "laibex_ota.spice" not in text and "laibex_bias.spice" not in text
     assert "sky130_fd_pr__" not in text
     assert sum(line.lower().startswith(".include") for line in lines) == 2
-    # The project's configuration lists no switch cells yet, so their schematics are written out.
+    # The four-cell configuration lists no switch cells, so their schematics are written out.
     assert ".subckt laibex_settle_switch " in text and ".subckt laibex_output_switch " in text
 
 
@@ -77,7 +82,8 @@ def test_sample_known_answers(bench_copy):
 def test_sample_reads_the_signoff_environment(bench_copy):
     environment = {**os.environ, "SIGNOFF_HEADER": str(bench_copy / "header.spice"),
                    "SIGNOFF_NETLIST": str(CASES / "cells.spice"), "SIGNOFF_DIR": str(bench_copy / "run")}
-    done = run_sample(bench_copy, "--benches", str(bench_copy / "benches"), environment=environment)
+    done = run_sample(bench_copy, "--benches", str(bench_copy / "benches"), "--configuration", str(FOUR_CELLS),
+                      environment=environment)
     assert done.returncode == 0, done.stderr
     assert "pass = 1" in done.stdout
 
