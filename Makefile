@@ -5,7 +5,7 @@ BENCH ?= ac
 CORNER ?= tt
 WORKERS ?= $(shell nproc)
 
-.PHONY: all build test signoff sim devices recovery yield-search plots layout-plot ci clean
+.PHONY: all build test signoff sim devices recovery crossings crossing-runs yield-search plots layout-plot ci clean
 
 all: build
 
@@ -50,6 +50,36 @@ recovery: build
 		signoff sim signoff/laibex.toml recovery --corner $$corner --at temp=0,70 || status=1; \
 	done; \
 	exit $$status
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of the specification's ranges,
+# run once outside CI. One signoff sim a run on one ngspice thread, three
+# runs at a time. devices reads the OTA's devices by name, so it runs on the
+# schematic. Every run finishes before a failure is returned.
+CROSSING_CONFIG := crossings/laibex_crossings.toml
+CROSSING_CORNERS := ss_cold ss_cold_low ss_hot_low ff_hot_1v6 ff_cold_1v6 ff_hot_high sf_cold sf_hot fs_cold fs_hot sf_cold_low fs_hot_high
+CROSSING_BENCHES := headroom devices startup ac settle injection thd loop
+CROSSING_JOBS ?= 3
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/status/$(bench).$(corner)))
+
+crossings: build
+	rm -rf build/crossings
+	mkdir -p build/crossings/status build/crossings/logs
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory -j $(CROSSING_JOBS) crossing-runs; \
+	echo "crossings: wall time $$(( $$(date +%s) - start )) s"
+	$(PYTHON) crossings/table.py build/crossings --benches $(CROSSING_BENCHES) \
+		--corners $(CROSSING_CORNERS) --out build/crossings/tables.md
+
+crossing-runs: $(CROSSING_RUNS)
+
+build/crossings/status/%:
+	@bench=$(word 1,$(subst ., ,$*)); corner=$(word 2,$(subst ., ,$*)); \
+	options="--corner $$corner -j 1 --out build/crossings/runs/$*"; \
+	if [ $$bench = devices ]; then options="$$options --schematic"; fi; \
+	echo "signoff sim $(CROSSING_CONFIG) $$bench $$options"; \
+	signoff sim $(CROSSING_CONFIG) $$bench $$options > build/crossings/logs/$*.log 2>&1; \
+	echo $$? > $@
 
 # YIELD SEARCH
 yield-search: build

@@ -75,6 +75,7 @@ CI runs `.ci/run`, which installs what it uses, prints signoff/pending and runs 
 | make sim BENCH=ac CORNER=tt | one bench at one corner |
 | make yield-search | the full yield search over sizing/candidates.toml, writing sizing/record.csv |
 | make recovery | the settle recovery bench (electrode step and power-up) at every corner, at 0 and 70 C |
+| make crossings | each block's shortest bench once at the crossings of the supply, temperature, process and passive ranges, outside CI (doc/notes/crossings.md) |
 | make layout-plot | redraws doc/plots/ota_layout.png from the built OTA layout |
 
 ## Layout of the repository
