@@ -2,9 +2,11 @@
 
 * BIAS REFERENCE
 * the bias block sinks 1 uA from iref
-XM1 iref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* tail 8 uA, W/L of 16 keeps V_DSAT low at ss_cold
-XM2 tail iref vdd_tail vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=64 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+XM1 iref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt l=8 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* Tail 8 uA. W/L of 16 keeps V_DSAT low at ss_cold, and 8 um of length
+* holds its output conductance, which sets the tail headroom's 1% fall and the
+* common-mode gain left after the balance.
+XM2 tail iref vdd_tail vdd sky130_fd_pr__pfet_01v8_lvt l=8 w=128 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86
 
 * INPUT PAIR
 * 450 um^2 a side, the yield search's winner, for the output offset

@@ -8,8 +8,8 @@ import klayout.db as db
 PAIR = ("pfet_01v8_lvt", 150, 3, 4)        # XM3, XM4
 LOAD = ("nfet_01v8_lvt", 80, 10, 8)        # XM5, XM6
 PUSH_COPY = ("nfet_01v8_lvt", 20, 10, 2)   # XM7
-REFERENCE = ("pfet_01v8_lvt", 8, 4, 2)     # XM1
-TAIL = ("pfet_01v8_lvt", 64, 4, 16)        # XM2
+REFERENCE = ("pfet_01v8_lvt", 16, 8, 4)    # XM1
+TAIL = ("pfet_01v8_lvt", 128, 8, 32)       # XM2
 PUSH_DIODE = ("pfet_01v8_lvt", 8, 4, 2)    # XM8
 PUSH = ("pfet_01v8_lvt", 24, 4, 6)         # XM9
 PULL = ("nfet_01v8_lvt", 16, 8, 2)         # XM10
@@ -19,7 +19,7 @@ DEGENERATION = (1, 42)                     # XR1, XR2
 COPY_DEGENERATION = (1, 168)               # XR3
 MILLER = (39, 39)                          # XCC
 RESISTOR_SEGMENT = 37.5                    # longest straight piece of a poly resistor
-TAIL_ROWS = 2
+TAIL_ROWS = 4
 
 PORTS = ["inp", "inn", "out", "iref", "settle", "vdd", "vdd_tail", "vss"]
 
