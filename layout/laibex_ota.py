@@ -558,7 +558,7 @@ def build():
                          device(PUSH, "push", "out", "vdd")])
     hold_p = mos_row([device(HOLD_P, "settle_bar", "push", "vdd"), device(HOLD_P, "settle", "settle_bar", "vdd")],
                      trunks_inside=False)
-    supply = block([hold_p, stage_row] + tail_rows, "vdd", "n", well=True)
+    supply = block([hold_p, stage_row] + tail_rows, "vdd", "n", well=True, stripes=True)
 
     # PULL AND HOLD-OFF NMOS
     # The pull is lvt and the hold-off is not, so they take a row each.
