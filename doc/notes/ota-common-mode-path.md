@@ -1,6 +1,6 @@
 # Common-mode path left after the balance
 
-With the first stage balanced, the nominal common-mode gain at 50 Hz fell from 919 ppm of the differential gain to 17 ppm at tt, and from 7,309 to 13 ppm at ff_hot (cmrr deck, `cm_inphase_ppm`, schematic). It did not fall to zero, so we looked for the element behind the rest. All runs in this note are on the schematic, on the balanced OTA before the yield search widened the pair, with the channel and the fixture of the cmrr deck.
+With the first stage balanced, the nominal common-mode gain at 50 Hz fell from 919 ppm of the differential gain to 17 ppm at tt, and from 7,309 to 13 ppm at ff_hot (cmrr deck, `cm_inphase_ppm`, schematic). It did not fall to zero, so we looked for the element behind the rest. All runs in this note are on the schematic, with the channel and the fixture of the cmrr deck. The runs of the first table were made on the balanced OTA before the yield search widened the pair, and those of the second with the pair of 450 um² a side.
 
 ## What we ran
 
@@ -20,4 +20,11 @@ With the first stage balanced, the nominal common-mode gain at 50 Hz fell from 9
 
 The element is the tail device's output conductance. The tail node follows the input common mode, so a 50 Hz common mode moves the tail current through g_ds of the tail. A five-transistor stage with a mirror load turns that current change into a small output even when both drains are balanced. Its common-mode gain is about 1/(2·g_m,load·r_tail), and the class-AB push copy takes part of it back out.
 
-We kept the tail as it is. On the channel with the extracted OTA the nominal figure is 83.5 to 85.8 dB at the four corners (`signoff run signoff/laibex.toml`), with more than 13 dB of margin on the 70 dB row, and the 30 mismatch samples at tt lie between 82.9 and 91.5 dB. A longer tail moves the balance instead: at W/L = 128/8 the ss_cold figure fell to 4 ppm but ff_hot rose to −62 ppm.
+A first try at a longer tail, W/L = 128/8 with the reference diode left at 8/4, changed the tail current and with it the balance, so ss_cold fell to 4 ppm while ff_hot rose to −62 ppm (last row of the table). With the reference diode lengthened to 16/8 as well, so that the mirror ratio holds, the longer tail lowered the path at every corner of the schematic (`signoff sim signoff/laibex.toml cmrr --corner C --schematic --samples 0`):
+
+| tail W/L | tt, ppm | ss_cold, ppm | ss_hot, ppm | ff_hot, ppm |
+|---|---|---|---|---|
+| 64/4 | 17.4 | 37.7 | 33.2 | 13.3 |
+| 128/8, diode 16/8 | 11.0 | 23.7 | 23.2 | 5.2 |
+
+It also raised the tail headroom at ss_cold from about 85 to 113 mV, because the 1% fall of the tail current is set mostly by its output conductance. The OTA now has the longer tail. Its figures on the extracted OTA are in the datasheet.
