@@ -19,4 +19,19 @@ CMRR in dB is skewed near balance, so the search fits the signed common-mode gai
 
 The record now gives sampled_sigma, the largest normalised margin that any sample reached toward a limit, and marks with extrapolated = 1 every candidate whose sigma level lies beyond it. The sign-off's yield bench still judges gain, noise and phase margin alone on the ac, noise and loop decks. The search runs the cmrr deck as well, through `sample.py --search`.
 
-The CI search in tests/test_yield_search.py (`python3 sizing/search.py --n0 3 --delta 2 --budget 12 --candidates pair300_l2_cc3,pair300_l3_cc3 --workers 2`, schematic, tt) now runs the cmrr deck on every sample and took 25 s. Both candidates failed every sample there on the in-phase bound, with means of 1279 and 946 ppm, which is the first stage's systematic imbalance. The search of record has not been rerun since, so sizing/record.csv still holds the earlier columns.
+On the first cut, before the balance, the CI search (`python3 sizing/search.py --n0 3 --delta 2 --budget 12 --candidates pair300_l2_cc3,pair300_l3_cc3 --workers 2`, schematic, tt) failed both candidates on every sample on the in-phase bound, with means of 1279 and 946 ppm, which is the first stage's systematic imbalance.
+
+## Search of record on the balanced OTA
+
+The candidates in sizing/candidates.toml are six balanced sizings. Each keeps the lvt load at W/L = 8 with about 14 kOhm of degeneration, so the first stage stays balanced, and they differ in the pair's area and shape, the load's area and the resistors' width, which set the output offset, the figure nearest its limit under mismatch. `make yield-search` (K = 6, n0 = 10, Δ = 16, T = 400, schematic OTA with the settle switches, tt) wrote sizing/record.csv. Every sample of every candidate passed, and each candidate now ranks at 2.8 to 4.4 sigma instead of 60 to 89. The output offset sets the level, with a spread of 13 to 20 mV against ± 60 mV. The in-phase common-mode gain spreads by 8 to 14 ppm against ± 316 ppm.
+
+| candidate | samples | sigma level | sampled sigma | output offset sd, mV | probability best |
+|---|---|---|---|---|---|
+| pair300_l3 | 64 | 3.42 | 2.58 | 16.6 | 0.009 |
+| pair450_l3 | 146 | 4.38 | 3.54 | 13.2 | 0.919 |
+| pair400_l4 | 30 | 3.00 | 2.91 | 18.7 | 0.003 |
+| pair300_l2 | 62 | 3.69 | 3.40 | 15.5 | 0.060 |
+| load3200_l20 | 77 | 3.44 | 3.18 | 16.5 | 0.008 |
+| resistor_w2 | 21 | 2.80 | 2.35 | 19.9 | 0.002 |
+
+The winner, pair450_l3, is the sizing in circuits/laibex_ota.spice. Every sigma level in the record lies beyond its sampled sigma, so each is an extrapolation of the normal fit, and the record marks each with extrapolated = 1. The search ran on the schematic OTA, without the wiring of the layout.
