@@ -43,7 +43,9 @@ echo "f_high_hz = $&f_high_hz"
 wrdata ac_gain.txt gain
 
 * Rerun the low end at a hundredth of the gmin, so a corner set by gmin shows.
-option gmin=1e-17
+* At 0 C the summing nodes then lie far beyond 1/gmin, and this operating
+* point needs more Newton iterations than the configuration allows.
+option gmin=1e-17 itl1=5000
 ac dec 20 1u 1k
 let gain_gmin = db(v(out)/(v(sig_p) - v(sig_n)))
 meas ac f_low_gmin_hz when gain_gmin=$corner_level rise=1
