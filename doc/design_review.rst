@@ -283,7 +283,8 @@ case was reproduced in simulation before it was fixed.
      - The output rested 13 to 24 mV below vcm, the OTA's systematic offset
        gained by 16 through the negative string's first tap.
      - Margin
-     - As V1. The output offset is now within 1 mV at every corner.
+     - As V1. The output offset is now within 2 mV at every corner on
+       the extracted OTA.
      - output-offset rows of our own (within 60 mV) on every bench.
 
 Review of the revised plan

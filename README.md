@@ -26,19 +26,19 @@ The OTA is drawn, and every figure in this table simulates the channel with the 
 | midband gain at 100 Hz | 40 ± 0.5 dB | 39.84 dB | 39.83 dB | ff_hot |
 | input-referred noise, 0.5 Hz to 1 kHz | < 6 uVrms | 2.14 uVrms | 4.05 uVrms | ff_hot |
 | lower -3 dB corner | < 2 Hz | 0.8 mHz | 0.089 Hz | ff_hot |
-| upper -3 dB corner | > 5 kHz | 32.1 kHz | 24.9 kHz | ss_cold |
-| phase margin | ≥ 55° | 85.7° | 85.0° | ff_hot |
-| THD at 1 Vpp, 1 kHz, 1.6 V | < 1% | 0.078% | 0.162% | ff_hot |
-| THD after 12 s of the same tone (a row of our own) | < 1% | 0.146% | 0.146% | tt |
-| input-referred PSRR at 1 kHz | ≥ 60 dB | 83.8 dB | 80.6 dB | ss_cold |
-| supply current, whole channel | < 20 uA at tt | 15.3 uA | | |
-| tail headroom at 1.6 V | ≥ 50 mV | 141.6 mV | 84.9 mV | ss_cold |
-| start-up after a 10 us ramp | ≤ 100 us | 10.0 us at 0 C | 10.0 us | tt at 0 C |
+| upper -3 dB corner | > 5 kHz | 32.0 kHz | 25.0 kHz | ss_cold |
+| phase margin | ≥ 55° | 85.7° | 85.1° | ff_hot |
+| THD at 1 Vpp, 1 kHz, 1.6 V | < 1% | 0.079% | 0.161% | ff_hot |
+| THD after 12 s of the same tone (a row of our own) | < 1% | 0.147% | 0.147% | tt |
+| input-referred PSRR at 1 kHz | ≥ 60 dB | 84.8 dB | 82.1 dB | ss_cold |
+| supply current, whole channel | < 20 uA at tt | 15.2 uA | | |
+| tail headroom at 1.6 V | ≥ 50 mV | 186.6 mV | 112.7 mV | ss_cold |
+| start-up after a 10 us ramp | ≤ 100 us | 10.0 us at 0 C | 10.0 us | tt and ff_hot at 0 C |
 | gain of a 1 kHz tone over a 300 mV electrode offset (transient) | 40 ± 0.5 dB | 39.84 dB | 39.83 dB | ff_hot |
-| first-stage balance (a row of our own) | within 10 mV | −2.5 mV | −5.3 mV | ss_hot |
-| CMRR at 50 Hz, nominal circuit (a row of our own) | ≥ 70 dB | 85.8 dB | 83.5 dB | ff_hot |
-| output within 100 mV of vcm from 1 ms after settle (rows of our own) | ≤ 100 mV | 39.3 mV | 43.9 mV | ff_hot at 0 C |
-| CMRR at 50 Hz, 30 mismatch samples (stretch) | ≥ 70 dB | 82.9 dB worst sample | | |
+| first-stage balance (a row of our own) | within 10 mV | −2.3 mV | −5.4 mV | ss_hot |
+| CMRR at 50 Hz, nominal circuit (a row of our own) | ≥ 70 dB | 87.4 dB | 85.5 dB | ff_hot |
+| output within 100 mV of vcm from 1 ms after settle (rows of our own) | ≤ 100 mV | 39.4 mV | 44.1 mV | ff_hot at 0 C |
+| CMRR at 50 Hz, 30 mismatch samples (stretch) | ≥ 70 dB | 83.2 dB worst sample | | |
 | yield on gain, noise and phase margin, 100 samples (stretch) | ≥ 99% | 100% | | |
 | Verilog-A model's f_high against the transistors | within 10% | not built | | |
 
@@ -52,11 +52,11 @@ signoff/laibex_ota.toml judges the cell alone. `signoff run signoff/laibex_ota.t
 
 | check | result |
 |---|---|
-| area (bounding box) | 11,088 um² (138.1 x 80.3 um) |
+| area (bounding box) | 11,140 um² (138.7 x 80.3 um) |
 | DRC, KLayout and Magic decks | no error |
 | LVS | 18 devices and 8 ports match |
-| wiring capacitance, extracted | 1,040 fF |
-| ota_supply_current, extracted OTA at tt (limit 20 uA) | 13.25 uA |
+| wiring capacitance, extracted | 1,408 fF |
+| ota_supply_current, extracted OTA at tt (limit 20 uA) | 13.10 uA |
 | planted pair gate swap | caught by LVS |
 
 ## Setting up and running

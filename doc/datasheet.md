@@ -34,21 +34,21 @@ Every figure in this table is from the channel with the extracted OTA.
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | midband gain at 100 Hz, dB | 39.5 to 40.5 | 39.84 | 39.85 | 39.86 | 39.83 |
-| input-referred noise, 0.5 Hz to 1 kHz, uVrms | < 6 | 2.14 | 2.12 | 3.42 | 4.05 |
+| input-referred noise, 0.5 Hz to 1 kHz, uVrms | < 6 | 2.14 | 2.11 | 3.42 | 4.05 |
 | lower -3 dB corner, Hz | < 2 | 0.0008 | 0.00006 | 0.069 | 0.089 |
-| upper -3 dB corner, kHz | > 5 | 32.1 | 24.9 | 26.1 | 41.6 |
-| phase margin, deg | ≥ 55 | 85.7 | 86.3 | 86.1 | 85.0 |
-| THD at 1 Vpp and 1 kHz, 1.6 V supply, % | < 1 | 0.078 | 0.051 | 0.109 | 0.162 |
-| THD after 12 s of the same tone, 1.6 V supply, % | < 1 | 0.146 | 0.113 | 0.025 | 0.036 |
-| input-referred PSRR at 1 kHz, dB | ≥ 60 | 83.8 | 80.6 | 82.6 | 84.9 |
-| supply current, uA | < 20 at tt | 15.3 | 12.0 | 14.4 | 20.2 |
-| tail headroom at 1.6 V, mV | ≥ 50 | 141.6 | 84.9 | 139.3 | 212.9 |
-| start-up after a 10 us ramp at 0 and 70 C, us | ≤ 100 | 10.0, 7.6 | 9.4, 8.8 | 9.4, 8.8 | 7.3, 7.6 |
+| upper -3 dB corner, kHz | > 5 | 32.0 | 25.0 | 26.1 | 41.3 |
+| phase margin, deg | ≥ 55 | 85.7 | 86.3 | 86.1 | 85.1 |
+| THD at 1 Vpp and 1 kHz, 1.6 V supply, % | < 1 | 0.079 | 0.054 | 0.109 | 0.161 |
+| THD after 12 s of the same tone, 1.6 V supply, % | < 1 | 0.147 | 0.120 | 0.025 | 0.036 |
+| input-referred PSRR at 1 kHz, dB | ≥ 60 | 84.8 | 82.1 | 83.9 | 86.0 |
+| supply current, uA | < 20 at tt | 15.2 | 12.0 | 14.4 | 20.2 |
+| tail headroom at 1.6 V, mV | ≥ 50 | 186.6 | 112.7 | 182.1 | 277.2 |
+| start-up after a 10 us ramp at 0 and 70 C, us | ≤ 100 | 10.0, 7.7 | 9.4, 8.8 | 9.4, 8.8 | 10.0, 7.6 |
 | tone gain over a 300 mV electrode offset, transient, dB | 39.5 to 40.5 | 39.84 | 39.84 | 39.85 | 39.83 |
-| first-stage balance, v(stage1) − v(mirror), mV | within 10 | −2.5 | −1.6 | −5.3 | −2.2 |
+| first-stage balance, v(stage1) − v(mirror), mV | within 10 | −2.3 | −1.9 | −5.4 | −1.7 |
 | pair V_SD, diode side and stage1 side, mV | ≥ 350 | 589, 591 | 693, 695 | 591, 596 | 464, 466 |
-| CMRR at 50 Hz, nominal circuit, dB | ≥ 70 | 85.8 | 83.6 | 83.9 | 83.5 |
-| output offset at rest, ac bench, mV | within 60 | −0.41 | +0.39 | −0.76 | −0.31 |
+| CMRR at 50 Hz, nominal circuit, dB | ≥ 70 | 87.4 | 85.8 | 85.5 | 85.5 |
+| output offset at rest, ac bench, mV | within 60 | −0.55 | −1.54 | −0.77 | −0.23 |
 
 The last four rows are rows of our own. The supply current at ss_cold, ss_hot and ff_hot is the operating point of the ac bench; the row itself holds only at tt, from a transient. The start-up figures are the ss corner at 0 C and 70 C for both ss_cold and ss_hot, because the row sets the temperature. The ff_hot supply current of 20.2 uA lies above the tt row's limit, which the specification sets at tt alone.
 
@@ -58,11 +58,11 @@ A sustained tone rectifies in the first junction of the negative string and move
 
 | figure | samples at tt | least | greatest |
 |---|---|---|---|
-| CMRR at 50 Hz (stretch row, 70 dB) | 30 | 82.9 dB | 91.5 dB |
+| CMRR at 50 Hz (stretch row, 70 dB) | 30 | 83.2 dB | 95.8 dB |
 | yield on gain, noise and phase margin (stretch row, 99%) | 100 | 100% passing | |
-| output offset at rest, cmrr bench | 30 | −36.5 mV | +30.4 mV (mean −2.7, sd 16.2) |
+| output offset at rest, cmrr bench | 30 | −38.2 mV | +22.4 mV (mean −1.8, sd 14.2) |
 
-Both stretch rows are met, from `make signoff` with the extracted OTA. The yield search of record (sizing/record.csv, schematic OTA, at tt) puts the chosen sizing at a sigma level of 4.38 over 146 samples on gain, noise, phase margin, output offset and CMRR, every one passing. That level lies beyond the largest margin any sample reached (3.53 spreads), so it is an extrapolation of the normal fit, and the record says so.
+Both stretch rows are met, from `make signoff` with the extracted OTA. The yield search of record (sizing/record.csv, schematic OTA, at tt) puts the chosen sizing at a sigma level of 4.38 over 146 samples on gain, noise, phase margin, output offset and CMRR, every one passing. That level lies beyond the largest margin any sample reached (3.54 spreads), so it is an extrapolation of the normal fit, and the record says so.
 
 ### Noise
 
@@ -71,7 +71,7 @@ The .noise analysis leaves out the junction shot noise of the strings and of the
 | corner | .noise, uVrms | string term, uVrms | r_j, TOhm | switch term, uVrms | r_switch, TOhm | row figure, uVrms |
 |---|---|---|---|---|---|---|
 | tt | 2.12 | 0.26 | 58.7 | 0.12 | 264 | 2.14 |
-| ss_cold | 2.11 | 0.06 | 709 | 0.05 | 922 | 2.12 |
+| ss_cold | 2.11 | 0.06 | 709 | 0.05 | 922 | 2.11 |
 | ss_hot | 2.20 | 2.41 | 0.60 | 1.03 | 3.31 | 3.42 |
 | ff_hot | 2.18 | 3.14 | 0.60 | 1.34 | 3.31 | 4.05 |
 
@@ -83,14 +83,14 @@ A settle pulse of at least 1 ms ties both summing nodes and out to vcm, so that 
 
 | corner, temperature | held, step, mV | held, power-up, mV | release, step, mV | release, power-up, mV |
 |---|---|---|---|---|
-| tt, 0 C | 0.021 | 0.003 | 39.3 | 31.0 |
-| tt, 70 C | 0.022 | 0.013 | 34.9 | 26.9 |
-| ss, 0 C (ss_cold) | 0.037 | 0.147 | 36.7 | 27.2 |
-| ss, 70 C (ss_hot) | 0.015 | 0.004 | 31.7 | 22.5 |
-| ff_hot, 0 C | 0.002 | 0.004 | 43.9 | 36.7 |
-| ff_hot, 70 C | 0.067 | 0.037 | 40.2 | 33.3 |
+| tt, 0 C | 0.0002 | 0.003 | 39.4 | 31.1 |
+| tt, 70 C | 0.023 | 0.009 | 35.2 | 27.1 |
+| ss, 0 C (ss_cold) | 0.021 | 0.001 | 36.5 | 27.0 |
+| ss, 70 C (ss_hot) | 0.014 | 0.055 | 31.7 | 22.5 |
+| ff_hot, 0 C | 0.023 | 0.001 | 44.1 | 36.9 |
+| ff_hot, 70 C | 0.057 | 0.057 | 40.6 | 33.7 |
 
-At release the loop closes with C2 empty, so the output lands at the OTA's input offset times about 101 and then relaxes toward 16 times it over the strings' time constant. Under mismatch that offset spreads. Over 30 samples at tt (`signoff sim signoff/laibex.toml recovery --corner tt --samples 30`, extracted OTA, each case in its own channel with its own draw), the release figure ran from 6.8 to 202 mV for the step (sd 52 mV) and from 1.7 to 205 mV for power-up (sd 54 mV). 7 of 30 step samples and 9 of 30 power-up samples lay beyond 100 mV. The signed output 1 ms after release spread from −162 to +196 mV. An application that needs the output near vcm sooner than the strings can bring it there must allow for this spread.
+At release the loop closes with C2 empty, so the output lands at the OTA's input offset times about 101 and then relaxes toward 16 times it over the strings' time constant. Under mismatch that offset spreads. Over 30 samples at tt (`signoff sim signoff/laibex.toml recovery --corner tt --samples 30`, extracted OTA, each case in its own channel with its own draw), the release figure ran from 3.7 to 171 mV for the step (sd 42 mV) and from 0.9 to 186 mV for power-up (sd 56 mV). 7 of 30 step samples and 7 of 30 power-up samples lay beyond 100 mV. The signed output 1 ms after release spread from −171 to +154 mV after the step and from −156 to +186 mV after power-up. An application that needs the output near vcm sooner than the strings can bring it there must allow for this spread.
 
 The summing-node switch meets its budgets at every corner (settle and injection benches, schematic switches). While open it draws at most 0.30 fA (ss_hot) at the summing node's offset, gmin included, against 1 fA, and it leaves at most 0.31 fC (ff_hot) on the summing node at release, against 0.5 fC.
 
@@ -100,27 +100,27 @@ From the headroom bench with VCM at 0.65 V (extracted OTA), and the devices benc
 
 | corner | pair V_SG, mV | tail V_SD, mV | tail V_SD − V_DSAT, mV | output quiescent, uA | pull V_DS − V_DSAT at rest, mV | at the 0.15 V bottom, mV |
 |---|---|---|---|---|---|---|
-| tt | 462 | 488 | 348 | 3.03 | 545 | 42 |
-| ss_cold | 585 | 365 | 250 | 2.50 | 561 | 58 |
-| ss_hot | 463 | 487 | 340 | 3.01 | 531 | 29 |
-| ff_hot | 317 | 633 | 455 | 3.89 | 520 | 18 |
+| tt | 462 | 488 | 349 | 3.03 | 545 | 42 |
+| ss_cold | 585 | 365 | 251 | 2.51 | 560 | 58 |
+| ss_hot | 463 | 487 | 341 | 3.01 | 531 | 29 |
+| ff_hot | 317 | 633 | 456 | 3.88 | 520 | 18 |
 
 The tail current read through vdd_tail agrees with the tail device's own within 1e-5% on the schematic at every corner.
 
 ## Area
 
-The OTA's area is the bounding box of its layout, from `signoff run signoff/laibex_ota.toml`: 11,088 um² (138.1 x 80.3 um), with 1,040 fF of extracted wiring capacitance. The other blocks are not drawn. `python3 benches/area.py` sums the drawn area of every device in circuits/ and applies a layout factor (1.44 for MIM units on a 12 um pitch, 2 for transistors and resistors), so their figures are estimates, not layout figures.
+The OTA's area is the bounding box of its layout, from `signoff run signoff/laibex_ota.toml`: 11,140 um² (138.7 x 80.3 um), with 1,408 fF of extracted wiring capacitance. The other blocks are not drawn. `python3 benches/area.py` sums the drawn area of every device in circuits/ and applies a layout factor (1.44 for MIM units on a 12 um pitch, 2 for transistors and resistors), so their figures are estimates, not layout figures.
 
 | block | area, um2 | source |
 |---|---|---|
-| laibex_ota | 11,088 | layout |
+| laibex_ota | 11,140 | layout |
 | laibex_bias | 3,058 | estimate |
 | two pseudo-resistor strings | 42 | estimate |
 | two input capacitors | 28,800 | estimate |
 | laibex_feedback without its leaves (C2, divider) | 5,888 | estimate |
 | two summing-node settle switches | 8 | estimate |
 | output switch | 6 | estimate |
-| channel | 48,890 | sum |
+| channel | 48,942 | sum |
 
 ## Open points
 

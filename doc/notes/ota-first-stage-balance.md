@@ -24,15 +24,15 @@ The load, the push copy and the pull are all nfet_01v8_lvt. The pull runs at abo
 
 The pull (W/L = 16/8) stays near the edge of weak inversion, so THD at 1.6 V stays near the first cut's, and the pair keeps about 0.46 V of V_SD at ff_hot, well clear of the 0.35 V rule. The load went from W/L = 80/20 to 80/10 and its resistors from 75 to 42 squares, which brings the mirror node down to the pull's gate. The noise at tt stayed within 0.1 uVrms of the first cut's.
 
-After the change, and with the pair widened to 450 um² a side by the yield search, the headroom and cmrr decks give on the channel with the extracted OTA (`signoff run signoff/laibex.toml`, other blocks schematic):
+After the change, with the pair widened to 450 um² a side by the yield search and the tail lengthened to 8 um (see the note on the common-mode path), the headroom and cmrr decks give on the channel with the extracted OTA (`signoff run signoff/laibex.toml`, other blocks schematic):
 
 | corner | balance, mV | pair V_SD, diode side, mV | pair V_SD, stage1 side, mV | nominal CMRR, dB |
 |---|---|---|---|---|
-| tt | −2.5 | 589 | 591 | 85.8 |
-| ss_cold | −1.6 | 693 | 695 | 83.6 |
-| ss_hot | −5.3 | 591 | 596 | 83.9 |
-| ff_hot | −2.2 | 464 | 466 | 83.5 |
+| tt | −2.3 | 589 | 591 | 87.4 |
+| ss_cold | −1.9 | 693 | 695 | 85.8 |
+| ss_hot | −5.4 | 591 | 596 | 85.5 |
+| ff_hot | −1.7 | 464 | 466 | 85.5 |
 
 Rows of our own hold the balance within 10 mV and each pair half's V_SD above 350 mV at every corner.
 
-The output now rests within 1 mV of vcm at every corner (−0.76 to +0.39 mV on the ac bench), against 13 to 24 mV below it on the first cut.
+The output now rests within 2 mV of vcm at every corner (−1.54 to −0.23 mV on the ac bench), against 13 to 24 mV below it on the first cut.

@@ -81,6 +81,6 @@ The release figure misses 100 mV at 70 C at tt and ff_hot, and for power-up on t
 
 ## After the first-stage balance
 
-The figures above were taken on the first cut's unbalanced OTA. With the balanced OTA, the pair of 450 um² a side and the OTA extracted from its layout, `make signoff` gives a release figure of 31.7 to 43.9 mV for the step and 22.5 to 36.7 mV for power-up over the four corners at 0 and 70 C, and every recovery row is met. The output now rests within 1 mV of vcm at every corner on every bench. The leakage and injection figures are unchanged, since they depend on the switch alone.
+The figures above were taken on the first cut's unbalanced OTA. With the balanced OTA, the pair of 450 um² a side and the OTA extracted from its layout, `make signoff` gives a release figure of 31.7 to 44.1 mV for the step and 22.5 to 36.9 mV for power-up over the four corners at 0 and 70 C, and every recovery row is met. The output now rests within 2 mV of vcm at every corner on every bench. The leakage and injection figures are unchanged, since they depend on the switch alone.
 
-Over 30 mismatch samples at tt the release figure spreads from 6.8 to 202 mV for the step and from 1.7 to 205 mV for power-up, because each sample's input offset is multiplied by about 101 (`signoff sim signoff/laibex.toml recovery --corner tt --samples 30`, extracted OTA). The datasheet gives this spread.
+Over 30 mismatch samples at tt the release figure spreads from 3.7 to 171 mV for the step and from 0.9 to 186 mV for power-up, because each sample's input offset is multiplied by about 101 (`signoff sim signoff/laibex.toml recovery --corner tt --samples 30`, extracted OTA). The datasheet gives this spread.
