@@ -19,7 +19,7 @@ The OTA is drawn (layout/laibex_ota.py), and every channel figure below simulate
 
 | block | contents |
 |---|---|
-| laibex_ota | lvt PMOS input pair of 450 um2 a side in weak inversion, degenerated lvt NMOS mirror load, class-AB output stage (push mirrored from a copy of the diode-side current, lvt pull on the first-stage output, both held off while settle is high), 3 pF Miller MIM, reference diode for iref; drawn |
+| laibex_ota | lvt PMOS input pair of 450 um2 a side in weak inversion, degenerated lvt NMOS mirror load, class-AB output stage (push mirrored from a copy of the diode-side current, lvt pull on the first-stage output, both held off while settle is high), 3 pF Miller MIM, 8 uA tail at W/L = 128/8 with its reference diode for iref; drawn |
 | laibex_bias | beta multiplier on res_high_po with start-up and a 3.3 pF decoupling MIM, sinking 1 uA at iref |
 | laibex_pseudores | four series elements of back-to-back pfet_01v8 with their wells brought out |
 | laibex_input_cap | 100 repeated 10 x 10 um cap_mim_m3_1 units (C1) |
