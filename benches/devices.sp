@@ -61,9 +61,7 @@ tran 1u 6m 0 1u
 let pull_headroom = v(out) - @m.xota.xm10.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 meas tran out_bottom min v(out) from=4m to=6m
 meas tran pull_bottom min pull_headroom from=4m to=6m
-let out_bottom_v = out_bottom
 let pull_bottom_mv = pull_bottom*1e3
-echo "out_bottom_v = $&out_bottom_v"
 echo "pull_bottom_mv = $&pull_bottom_mv"
 .endc
 .end
