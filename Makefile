@@ -10,7 +10,7 @@ WORKERS ?= $(shell nproc)
 all: build
 
 # BUILD
-build: build/circuits/laibex_input_cap.spice build/gds/laibex_ota.gds
+build: build/circuits/laibex_input_cap.spice build/gds/laibex_ota.gds build/model/laibex_channel.osdi
 
 build/circuits/laibex_input_cap.spice: circuits/input_cap.py
 	mkdir -p build/circuits
@@ -19,6 +19,10 @@ build/circuits/laibex_input_cap.spice: circuits/input_cap.py
 build/gds/laibex_ota.gds: layout/laibex_ota.py
 	mkdir -p build/gds
 	$(PYTHON) layout/laibex_ota.py $@
+
+build/model/laibex_channel.osdi: model/laibex_channel.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # TESTS
 test: build

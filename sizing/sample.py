@@ -75,11 +75,17 @@ def parse_values(text):
 
 
 def run_deck(name, benches, header, netlist, folder, init_lines, cells):
+    text = build_deck(Path(benches) / f"{name}.sp", header, netlist, cells)
+    return run_text(name, text, folder, init_lines)
+
+
+def run_text(name, text, folder, init_lines):
+    """Printed figures of one deck, run in its own folder. A failed measure prints as failed."""
     where = Path(folder) / name
     where.mkdir(parents=True, exist_ok=True)
     (where / ".spiceinit").write_text("\n".join(init_lines) + "\n")
     deck = where / f"{name}.sp"
-    deck.write_text(build_deck(Path(benches) / f"{name}.sp", header, netlist, cells))
+    deck.write_text(text)
     environment = dict(os.environ, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
     # The start-up file in the run folder is read ahead of $SPICE_USERINIT_DIR.
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=where, env=environment, capture_output=True, text=True)
