@@ -237,6 +237,24 @@ def model_card(values):
     return "\n".join(f".param {name} = {value:.10g}" for name, value in values.items())
 
 
+def write_curves(folder, junction_hand):
+    """Gain and noise density of the transistors and the model side by side, for the datasheet's plots."""
+    frequency, channel = read_response(folder / "channel" / "channel_response.txt")
+    model_frequency, model = read_response(folder / "model" / "model_response.txt")
+    if not numpy.allclose(frequency, model_frequency, rtol=1e-9):
+        raise ModelError("the channel's and the model's sweeps differ")
+    numpy.savetxt(folder / "gain.txt", numpy.column_stack([frequency, 20 * numpy.log10(numpy.abs(channel)),
+                                                           20 * numpy.log10(numpy.abs(model))]),
+                  header="frequency_hz transistors_db model_db")
+    frequency, power = read_density(folder / "channel" / "channel_noise.txt")
+    model_frequency, model_power = read_density(folder / "model" / "model_noise.txt")
+    if not numpy.allclose(frequency, model_frequency, rtol=1e-9):
+        raise ModelError("the channel's and the model's noise sweeps differ")
+    transistors = power + junction_hand / frequency ** 2
+    numpy.savetxt(folder / "density.txt", numpy.column_stack([frequency, numpy.sqrt(transistors), numpy.sqrt(model_power)]),
+                  header="frequency_hz transistors_v_per_root_hz model_v_per_root_hz, input-referred, junction terms included")
+
+
 # RUN
 def run(header, netlist, folder, vdd, temperature_c):
     folder = Path(folder)
@@ -251,6 +269,7 @@ def run(header, netlist, folder, vdd, temperature_c):
     text = "\n".join([lines[0], f".param vdd = {vdd}", f".temp {temperature_c}", model_card(found), *lines[1:]]) + "\n"
     model = sample.run_text("model", text, folder, [*init_lines, f"osdi {OSDI}"])
 
+    write_curves(folder, junction_hand)
     noise = {}
     for name, band in (("band", BAND_HZ), ("low", LOW_BAND_HZ)):
         transistors = integral(*read_density(folder / "channel" / "channel_noise.txt"), band)

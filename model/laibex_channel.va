@@ -1,10 +1,6 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-// out - vcm = (1 - held) * gain * HP(s) * LP(s) * (v(inp) - v(inn) + noise + supply_coupling * v(vdd, vss))
-//   HP(s) = s / (s + 2 pi (f_low + held f_settle)),  LP(s) = 1 / (1 + s / (2 pi f_high))
-//   noise density = white + flicker / f + junction / f^2
-// Every parameter holds at one corner and a 10 pF load, as the model bench measures it.
 module laibex_channel(inp, inn, out, vcm, settle, vdd, vss);
     inout inp, inn, out, vcm, settle, vdd, vss;
     electrical inp, inn, out, vcm, settle, vdd, vss;
@@ -40,6 +36,11 @@ module laibex_channel(inp, inn, out, vcm, settle, vdd, vss);
 
     real gain, held, signal;
 
+    // TRANSFER
+    // out - vcm = (1 - held) gain HP(s) LP(s) (v(inp, inn) + noise + supply_coupling v(vdd, vss))
+    // HP(s) = s / (s + 2 pi (f_low + held f_settle)),  LP(s) = 1 / (1 + s / (2 pi f_high))
+    // noise density = white + flicker / f + junction / f^2
+    // Each parameter holds at one corner with a 10 pF load, as the model bench measures it.
     analog begin
         gain = pow(10, gain_db/20);
         held = 1/(1 + exp(-settle_slope*(V(settle, vss) - V(vdd, vss)/2)));
