@@ -5,7 +5,8 @@ BENCH ?= ac
 CORNER ?= tt
 WORKERS ?= $(shell nproc)
 
-.PHONY: all build test signoff sim devices recovery crossings crossing-runs yield-search plots layout-plot ci clean
+.PHONY: all build test signoff sim devices recovery model-noise model-record model-records crossings crossing-runs \
+	yield-search plots layout-plot ci clean
 
 all: build
 
@@ -54,6 +55,19 @@ recovery: build
 		signoff sim signoff/laibex.toml recovery --corner $$corner --at temp=0,70 || status=1; \
 	done; \
 	exit $$status
+
+# MODEL RECORDS
+# Records too long for CI, on the Verilog-A model with the model bench's
+# parameters at every corner. model/records.py runs every corner before it
+# returns a failure, and model/records.csv keeps failed rows as well.
+model-noise: build
+	$(PYTHON) model/records.py noise
+
+model-record: build
+	$(PYTHON) model/records.py offset
+
+model-records: build
+	$(PYTHON) model/records.py noise offset
 
 # CROSSINGS
 # Each block's shortest bench at the crossings of the specification's ranges,
