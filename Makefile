@@ -89,7 +89,7 @@ build/crossings/status/%:
 yield-search: build
 	$(PYTHON) sizing/search.py --workers $(WORKERS) --out sizing/record.csv
 
-plots:
+plots: build
 	$(PYTHON) doc/plots/make_plots.py
 
 layout-plot: build/gds/laibex_ota.gds

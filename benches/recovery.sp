@@ -45,7 +45,7 @@ echo "out_offset_mv = $&out_offset_mv"
 
 * The transient solves its own operating point, where the power-up channel's
 * supply is still at zero.
-save out vcm out_ramp vcm_ramp xdut.sum_p xdut.sum_n
+save out vcm settle out_ramp vcm_ramp xdut.sum_p xdut.sum_n
 tran 10u 40m 0 10u
 let error_mv = abs(v(out) - v(vcm))*1e3
 let error_ramp_mv = abs(v(out_ramp) - v(vcm_ramp))*1e3
@@ -71,5 +71,8 @@ meas tran step_out_1ms_mv find step_out_mv at=4m
 meas tran step_out_end_mv find step_out_mv at=40m
 meas tran powerup_out_1ms_mv find powerup_out_mv at=2m
 meas tran powerup_out_end_mv find powerup_out_mv at=40m
+
+* for the datasheet plots
+wrdata recovery_wave.txt step_out_mv v(settle)
 .endc
 .end
