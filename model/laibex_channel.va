@@ -22,7 +22,9 @@ module laibex_channel(inp, inn, out, vcm, settle, vdd, vss);
 
     // INPUT CAPACITANCE MATRIX
     // The positive summing node follows inp through C1, so inp alone sees
-    // little, while inn drives C1 against that node.
+    // little, while inn drives C1 against that node. The currents return to
+    // vss, because in the channel the output stage sinks them, and a return
+    // into vcm would move vcm through its source resistance.
     parameter real c_pp = 0.5e-12;                  // F
     parameter real c_pn = 0;
     parameter real c_np = -20e-12;
@@ -46,8 +48,8 @@ module laibex_channel(inp, inn, out, vcm, settle, vdd, vss);
         held = 1/(1 + exp(-settle_slope*(V(settle, vss) - V(vdd, vss)/2)));
 
         // INPUTS AND SUPPLY
-        I(inp, vcm) <+ ddt(c_pp*V(inp, vcm) + c_pn*V(inn, vcm));
-        I(inn, vcm) <+ ddt(c_np*V(inp, vcm) + c_nn*V(inn, vcm));
+        I(inp, vss) <+ ddt(c_pp*V(inp, vcm) + c_pn*V(inn, vcm));
+        I(inn, vss) <+ ddt(c_np*V(inp, vcm) + c_nn*V(inn, vcm));
         I(vdd, vss) <+ idd;
 
         // noise voltage across one ohm
