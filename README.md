@@ -19,7 +19,7 @@ laibex is a capacitively coupled ECG and EMG amplifier channel in SKY130 for a w
 
 ## Results
 
-The OTA is drawn, and every figure in this table simulates the channel with the extracted OTA and the other blocks as schematics. They come from `make signoff`, which runs `signoff run` on both configurations in signoff/, over the locked corners tt (1.8 V, 27 C), ss_cold (1.6 V, 0 C), ss_hot (1.6 V, 70 C) and ff_hot (2.0 V, 70 C). The datasheet in doc/datasheet.md gives every corner.
+The OTA is drawn, and every transistor figure in this table simulates the channel with the extracted OTA and the other blocks as schematics. The model row compares the Verilog-A model with that circuit at the same corner. The figures come from `make signoff`, which runs `signoff run` on both configurations in signoff/, over the locked corners tt (1.8 V, 27 C), ss_cold (1.6 V, 0 C), ss_hot (1.6 V, 70 C) and ff_hot (2.0 V, 70 C). The datasheet in doc/datasheet.md gives every corner, and marks each figure as extracted, schematic or model.
 
 | row | limit | tt | worst | worst corner |
 |---|---|---|---|---|
@@ -40,9 +40,25 @@ The OTA is drawn, and every figure in this table simulates the channel with the 
 | output within 100 mV of vcm from 1 ms after settle (rows of our own) | ≤ 100 mV | 39.4 mV | 44.1 mV | ff_hot at 0 C |
 | CMRR at 50 Hz, 30 mismatch samples (stretch) | ≥ 70 dB | 83.2 dB worst sample | | |
 | yield on gain, noise and phase margin, 100 samples (stretch) | ≥ 99% | 100% | | |
-| Verilog-A model's f_high against the transistors | within 10% | not built | | |
+| Verilog-A model's upper corner against the transistors | ≤ 10% | 0.26% | 0.41% | ff_hot |
 
-The channel's sign-off ends SIGNOFF OPEN. Every row above is met except the model row, which waits for the model, and the rows of the devices bench, which reads devices by name and so runs on the schematic OTA alone (`make devices`). signoff/pending lists both with their reasons. The OTA's own sign-off ends SIGNOFF PASS. Rows of our own also bound every bench's supply current and offsets at every corner, and the settle switches' leakage and charge injection.
+The channel's sign-off ends SIGNOFF OPEN. Every row above is met. What stays open is the rows of the devices bench, which reads devices by name and so runs on the schematic OTA alone (`make devices`), and signoff/pending gives the reason. The OTA's own sign-off ends SIGNOFF PASS. Rows of our own also bound every bench's supply current and offsets at every corner, the settle switches' leakage and charge injection, and the model's gain, noise and PSRR against the transistors.
+
+## Verilog-A model
+
+model/laibex_channel.va is the channel's linear model: midband gain, lower and upper poles, input-referred white, 1/f and 1/f² noise, supply coupling, an input capacitance matrix and a settle hold, each a parameter. `make build` compiles it with OpenVAF into build/model/laibex_channel.osdi. The model bench (model/bench.py, the sign-off's model bench) simulates the channel at the corner of the run, takes every parameter from that run, runs the model on the same fixture and prints the errors. `make model-records` runs the records too long for CI on the model, a noise spectrum from 10 mHz and a 60 s record after a 300 mV electrode step (doc/notes/model-records.md).
+
+## Planted faults
+
+Each fault is a patch in tests/faults/ that the sign-off applies to a copy of the project. Every one must fail its check.
+
+| fault | block | fails |
+|---|---|---|
+| feedback_two_units | the negative C2 of two units, about 6 dB less gain | gain |
+| no_startup | the bias start-up injector left out | start-up |
+| settle_well_on_vdd | the summing-node switch's well on vdd | settle leakage |
+| bias_resistor_width | the bias resistor in its 0.69 um wide variant, so every current doubles and the model's upper pole, noise and supply coupling move | supply current |
+| ota_pair_gate_swap | one input finger of the drawn pair on the wrong gate net | LVS (OTA sign-off) |
 
 ## Drawn OTA
 
@@ -61,7 +77,7 @@ signoff/laibex_ota.toml judges the cell alone. `signoff run signoff/laibex_ota.t
 
 ## Setting up and running
 
-The machine needs ngspice, the SKY130 kit under `$PDK_ROOT` and the `signoff` command, which is the sign-off tool this project needs. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+The machine needs ngspice, OpenVAF, the SKY130 kit under `$PDK_ROOT` and the `signoff` command, which is the sign-off tool this project needs. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
 ```
 python3 -m pip install -r requirements.txt
@@ -78,6 +94,8 @@ CI runs `.ci/run`, which installs what it uses, prints signoff/pending and runs 
 | make recovery | the settle recovery bench (electrode step and power-up) at every corner, at 0 and 70 C |
 | make devices | the device reads by name (tail reading, pull saturation) on the schematic OTA at every corner |
 | make crossings | each block's shortest bench once at the crossings of the supply, temperature, process and passive ranges, outside CI (doc/notes/crossings.md) |
+| make model-records | the model's noise from 10 mHz and its 60 s record after an electrode step, at every corner, writing model/records.csv |
+| make plots | redraws the datasheet's plots from signoff sim runs |
 | make layout-plot | redraws doc/plots/ota_layout.png from the built OTA layout |
 
 ## Layout of the repository
@@ -87,6 +105,7 @@ CI runs `.ci/run`, which installs what it uses, prints signoff/pending and runs 
 | circuits/ | one block a file, hand-written SPICE; laibex_input_cap.spice is generated by input_cap.py |
 | benches/ | one ngspice deck a bench, the electrode and load fixture, tone.py (THD and tone gain) and area.py |
 | layout/ | laibex_ota.py, the klayout.db script that draws the OTA into build/gds/laibex_ota.gds |
+| model/ | the Verilog-A model, its bench and decks, and the long records with their results |
 | crossings/ | laibex_crossings.toml, the channel's configuration with the crossing corners added, run by make crossings outside CI |
 | sizing/ | the yield search, its candidates and its record |
 | signoff/ | laibex.toml and laibex_ota.toml, the copies of the locked limits, and pending |
