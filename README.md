@@ -85,7 +85,7 @@ make test        # build from source, then the unit tests and the CI yield searc
 make signoff     # signoff run on every configuration in signoff/
 ```
 
-CI runs `.ci/run`, which installs what it uses, prints signoff/pending and runs both commands. On a clean clone with an empty HOME it took 12 min 53 s on 8 cores: 147 tests in 57 s, the channel's sign-off in about 11.5 min, most of it thd_settled, and the OTA's in under a minute. Other targets:
+CI runs `.ci/run`, which installs what it uses, prints signoff/pending and runs both commands. On a clean clone with an empty HOME it took 17 min 1 s on 8 cores: 212 tests in 86 s, the channel's sign-off in about 15 min (its spec check 900 s, most of it thd_settled), and the OTA's in under a minute. Other targets:
 
 | target | what it does |
 |---|---|
