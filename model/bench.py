@@ -210,10 +210,10 @@ def error_pct(model, reference):
 
 
 # PARAMETERS
-def parameters(values, folder, temperature_c):
-    """The model's parameters from the channel deck's figures and files."""
-    gain_db, pole_low, pole_high = poles(*read_response(folder / "channel_response.txt"))
-    frequency, power = read_density(folder / "channel_noise.txt")
+def parameters(values, response, density, temperature_c):
+    """The model's parameters from the channel deck's figures, its response and its noise density."""
+    gain_db, pole_low, pole_high = poles(*response)
+    frequency, power = density
     inside = (frequency >= BAND_HZ[0] * 0.999) & (frequency <= BAND_HZ[1] * 1.001)
     white, flicker, junction_simulated = noise_terms(frequency[inside], power[inside])
     c_input = C1_UNITS * figure(values, "c_unit_f")
@@ -237,17 +237,18 @@ def model_card(values):
     return "\n".join(f".param {name} = {value:.10g}" for name, value in values.items())
 
 
-def write_curves(folder, junction_hand):
-    """Gain and noise density of the transistors and the model side by side, for the datasheet's plots."""
-    frequency, channel = read_response(folder / "channel" / "channel_response.txt")
-    model_frequency, model = read_response(folder / "model" / "model_response.txt")
+def write_curves(folder, responses, densities, junction_hand):
+    """Gain and noise density of the transistors and the model side by side, for the datasheet's plots.
+
+    responses and densities each hold the transistors' curve, then the model's.
+    """
+    (frequency, channel), (model_frequency, model) = responses
     if not numpy.allclose(frequency, model_frequency, rtol=1e-9):
         raise ModelError("the channel's and the model's sweeps differ")
     numpy.savetxt(folder / "gain.txt", numpy.column_stack([frequency, 20 * numpy.log10(numpy.abs(channel)),
                                                            20 * numpy.log10(numpy.abs(model))]),
                   header="frequency_hz transistors_db model_db")
-    frequency, power = read_density(folder / "channel" / "channel_noise.txt")
-    model_frequency, model_power = read_density(folder / "model" / "model_noise.txt")
+    (frequency, power), (model_frequency, model_power) = densities
     if not numpy.allclose(frequency, model_frequency, rtol=1e-9):
         raise ModelError("the channel's and the model's noise sweeps differ")
     transistors = power + junction_hand / frequency ** 2
@@ -262,19 +263,22 @@ def run(header, netlist, folder, vdd, temperature_c):
         raise ModelError(f"{OSDI} is missing; make build compiles it")
     init_lines = sample.start_lines(CONFIGURATION)
     channel = sample.run_deck("channel", MODEL, header, netlist, folder, init_lines, leaf_cells(CONFIGURATION))
-    found, junction_hand = parameters(channel, folder / "channel", temperature_c)
+    response = read_response(folder / "channel" / "channel_response.txt")
+    density = read_density(folder / "channel" / "channel_noise.txt")
+    found, junction_hand = parameters(channel, response, density, temperature_c)
     (folder / "parameters.spice").write_text(model_card(found) + "\n")
 
     lines = sample.flatten(MODEL / "model.sp", ())
     text = "\n".join([lines[0], f".param vdd = {vdd}", f".temp {temperature_c}", model_card(found), *lines[1:]]) + "\n"
     model = sample.run_text("model", text, folder, [*init_lines, f"osdi {OSDI}"])
 
-    write_curves(folder, junction_hand)
+    model_response = read_response(folder / "model" / "model_response.txt")
+    model_density = read_density(folder / "model" / "model_noise.txt")
+    write_curves(folder, (response, model_response), (density, model_density), junction_hand)
     noise = {}
     for name, band in (("band", BAND_HZ), ("low", LOW_BAND_HZ)):
-        transistors = integral(*read_density(folder / "channel" / "channel_noise.txt"), band)
-        transistors += band_power(0, 0, junction_hand, band)
-        noise[name] = math.sqrt(transistors), math.sqrt(integral(*read_density(folder / "model" / "model_noise.txt"), band))
+        transistors = integral(*density, band) + band_power(0, 0, junction_hand, band)
+        noise[name] = math.sqrt(transistors), math.sqrt(integral(*model_density, band))
     reference_psrr = 20 * math.log10(abs(phasor(channel, "signal") / phasor(channel, "supply")))
     printed = {
         "fh_error_pct": error_pct(figure(model, "model_f_high_hz"), figure(channel, "f_high_hz")),
