@@ -11,15 +11,19 @@ WORKERS ?= $(shell nproc)
 all: build
 
 # BUILD
-build: build/circuits/laibex_input_cap.spice build/gds/laibex_ota.gds build/model/laibex_channel.osdi
+LEAVES := laibex_ota laibex_cap_array laibex_pseudores laibex_well_divider laibex_bias laibex_settle_switch \
+	laibex_output_switch
+LAYOUTS := $(foreach leaf,$(LEAVES),$(if $(wildcard layout/$(leaf).py),build/gds/$(leaf).gds))
 
-build/circuits/laibex_input_cap.spice: circuits/input_cap.py
+build: build/circuits/laibex_cap_array.spice $(LAYOUTS) build/model/laibex_channel.osdi
+
+build/circuits/laibex_cap_array.spice: circuits/cap_array.py
 	mkdir -p build/circuits
-	$(PYTHON) circuits/input_cap.py $@
+	$(PYTHON) circuits/cap_array.py $@
 
-build/gds/laibex_ota.gds: layout/laibex_ota.py
+build/gds/%.gds: layout/%.py layout/sky130.py
 	mkdir -p build/gds
-	$(PYTHON) layout/laibex_ota.py $@
+	$(PYTHON) layout/$*.py $@
 
 build/model/laibex_channel.osdi: model/laibex_channel.va
 	mkdir -p build/model

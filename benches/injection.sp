@@ -1,6 +1,6 @@
 * laibex injection: charge that the summing-node settle switch leaves on its node at release
 .include ../circuits/laibex_settle_switch.spice
-.include ../circuits/laibex_input_cap.spice
+.include ../circuits/laibex_cap_array.spice
 
 * SUPPLY AND HOLD
 Vdd vdd 0 {vdd}
@@ -15,8 +15,8 @@ Vbody body 0 0.65
 * out. The node sits at hold while the switch is closed.
 Relectrode body input 51k
 Celectrode body input 47n
-xinput sum input laibex_input_cap
-XC2 sum hold sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* The array's negative side sits on hold, and its C2p joins sum to hold.
+xcaps input hold sum hold hold hold 0 laibex_cap_array
 Cwire sum 0 5f
 Cbridge sum hold 2f
 

@@ -5,7 +5,9 @@
 * middle node is the element's well. The wells are driven from outside, so
 * their leakage to the substrate bypasses the string. Minimum width and
 * 1.42 um of p+ perimeter a device, because the junction at a sets the
-* summing node's resistance and noise.
+* summing node's resistance and noise. The wells' diodes to the substrate are
+* estimated in the parent, because the kit has no card for them and
+* extraction finds none.
 XM1A a a well1 well1 sky130_fd_pr__pfet_01v8 l=2 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM1B node1 node1 well1 well1 sky130_fd_pr__pfet_01v8 l=2 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM2A node1 node1 well2 well2 sky130_fd_pr__pfet_01v8 l=2 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -14,15 +16,5 @@ XM3A node2 node2 well3 well3 sky130_fd_pr__pfet_01v8 l=2 w=0.42 nf=1 ad=0.1218 a
 XM3B node3 node3 well3 well3 sky130_fd_pr__pfet_01v8 l=2 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM4A node3 node3 well4 well4 sky130_fd_pr__pfet_01v8 l=2 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM4B b b well4 well4 sky130_fd_pr__pfet_01v8 l=2 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* WELLS TO SUBSTRATE
-* The kit has no card for the n-well to p-substrate junction, so the deep
-* n-well card stands in. Each well is estimated at 5.5 x 1.2 um: two devices
-* in series on a shared middle diffusion, its butted tap, and 0.18 um of
-* enclosure.
-XD1 vss well1 sky130_fd_pr__model__parasitic__diode_ps2dn area=6.6 perim=13.4
-XD2 vss well2 sky130_fd_pr__model__parasitic__diode_ps2dn area=6.6 perim=13.4
-XD3 vss well3 sky130_fd_pr__model__parasitic__diode_ps2dn area=6.6 perim=13.4
-XD4 vss well4 sky130_fd_pr__model__parasitic__diode_ps2dn area=6.6 perim=13.4
 
 .ends laibex_pseudores

@@ -2,6 +2,8 @@ import math
 import sys
 
 import klayout.db as db
+from sky130 import (LABEL_PURPOSE, LAYERS, LICON, LICON_PITCH, MCON, MCON_PITCH, MIM_KEEPOUT,
+                    NWELL_ENCLOSURE, VIA1, VIA2, VIA3, nm, snap)
 
 # DEVICE SIZES (um), as in circuits/laibex_ota.spice
 # A MOS is (model, total width, length, fingers); a resistor is (width, length).
@@ -23,28 +25,11 @@ TAIL_ROWS = 4
 
 PORTS = ["inp", "inn", "out", "iref", "settle", "vdd", "vdd_tail", "vss"]
 
-# LAYERS
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
-    "polyres": (66, 13), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
-    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
-    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
-    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
-    "lvtn": (125, 44),
-}
-LABEL_PURPOSE = 5
 
 # RULES (nm)
 SOURCE_DRAIN = 500          # diffusion beside each gate
 ISLAND_GAP = 600
-LICON = 170
-LICON_PITCH = 340
-MCON = 170
-MCON_PITCH = 360
 COLUMN = 260                # met1 over a source or drain
-VIA1 = 150
-VIA2 = 200
-VIA3 = 200
 TRUNK = 400                 # met2 track width
 TRACK_PITCH = 800
 WIRE = 400                  # met3 drops and met4 buses
@@ -53,16 +38,6 @@ ENDCAP = 150
 RING = 410
 RING_MARGIN = 600
 BLOCK_GAP = 1500
-NWELL_ENCLOSURE = 180
-MIM_KEEPOUT = 1200          # other met3 to the bottom plate
-
-
-def nm(um):
-    return int(round(um * 200)) * 5
-
-
-def snap(value):
-    return int(round(value / 5)) * 5
 
 
 class Shapes:
