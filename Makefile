@@ -34,16 +34,35 @@ test: build
 	$(PYTHON) -m pytest -q -rP tests
 
 # SIGN-OFF
+# The configurations run at the same time: the channel's on six cores, since
+# its longest benches are single-threaded, and the others one after another
+# on two. Each log is printed whole when its run ends, with its wall time.
+SIGNOFF_NAMES := laibex $(filter-out laibex,$(notdir $(SIGNOFF_CONFIGS:.toml=)))
+SIGNOFF_SLOTS ?= 2
+SIGNOFF_CORES_laibex ?= 6
+SIGNOFF_CORES ?= 2
+
 signoff: build
-	@for config in $(SIGNOFF_CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+	rm -rf build/signoff-logs
+	mkdir -p build/signoff-logs
+	@start=$$(date +%s); status=0; \
+	$(MAKE) --no-print-directory -k -j $(SIGNOFF_SLOTS) $(SIGNOFF_NAMES:%=signoff-%) || status=1; \
+	echo "signoff: wall time $$(( $$(date +%s) - start )) s"; \
+	cat build/signoff-logs/*.time; \
+	exit $$status
+
+signoff-%:
+	@start=$$(date +%s); \
+	signoff run signoff/$*.toml -j $(or $(SIGNOFF_CORES_$*),$(SIGNOFF_CORES)) > build/signoff-logs/$*.log 2>&1; \
+	status=$$?; \
+	echo "$*: $$(( $$(date +%s) - start )) s, exit $$status" > build/signoff-logs/$*.time; \
+	echo "signoff run signoff/$*.toml"; cat build/signoff-logs/$*.log; \
+	exit $$status
 
 sim: build
 	signoff sim signoff/laibex.toml $(BENCH) --corner $(CORNER)
 
-# Device reads by name, which hold on the schematic OTA alone
+# Device reads by name, which hold on the schematic OTA alone. CI runs it.
 devices: build
 	@status=0; \
 	for corner in tt ss_cold ss_hot ff_hot; do \
@@ -77,10 +96,12 @@ model-records: build
 # Each block's shortest bench at the crossings of the specification's ranges,
 # run once outside CI. One signoff sim a run on one ngspice thread, three
 # runs at a time. devices reads the OTA's devices by name, so it runs on the
-# schematic. Every run finishes before a failure is returned.
+# schematic. cmrr runs the nominal circuit only, since thirty samples at
+# twelve corners would take hours. Every run finishes before a failure is
+# returned.
 CROSSING_CONFIG := crossings/laibex_crossings.toml
 CROSSING_CORNERS := ss_cold ss_cold_low ss_hot_low ff_hot_1v6 ff_cold_1v6 ff_hot_high sf_cold sf_hot fs_cold fs_hot sf_cold_low fs_hot_high
-CROSSING_BENCHES := headroom devices startup ac settle injection thd loop
+CROSSING_BENCHES := headroom devices startup ac settle injection thd loop cmrr noise cmrr_transient
 CROSSING_JOBS ?= 3
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/status/$(bench).$(corner)))
 
@@ -99,6 +120,7 @@ build/crossings/status/%:
 	@bench=$(word 1,$(subst ., ,$*)); corner=$(word 2,$(subst ., ,$*)); \
 	options="--corner $$corner -j 1 --out build/crossings/runs/$*"; \
 	if [ $$bench = devices ]; then options="$$options --schematic"; fi; \
+	if [ $$bench = cmrr ]; then options="$$options --samples 0"; fi; \
 	echo "signoff sim $(CROSSING_CONFIG) $$bench $$options"; \
 	signoff sim $(CROSSING_CONFIG) $$bench $$options > build/crossings/logs/$*.log 2>&1; \
 	echo $$? > $@

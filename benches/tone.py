@@ -63,14 +63,43 @@ def gain_db(time, output, differential, frequency, periods=2):
     return 20*numpy.log10(out_amplitude/in_amplitude)
 
 
+def common_mode(time, output, body, summing, gain, frequency, periods=2):
+    """Rejection of a common-mode tone from the output residue at its frequency. The output's
+    drift is fitted together with the tone, since a line fitted alone takes up part of it.
+    Also the peak swing of the summing node."""
+    window_time, window_output = last_periods(time, output, frequency, periods)
+    _, window_body = last_periods(time, body, frequency, periods)
+    _, window_summing = last_periods(time, summing, frequency, periods)
+    phase = 2*numpy.pi*frequency*window_time
+    basis = numpy.column_stack([numpy.ones_like(phase), window_time - window_time[0], numpy.sin(phase),
+                                numpy.cos(phase)])
+    fit = numpy.linalg.lstsq(basis, window_output, rcond=None)[0]
+    residue = float(numpy.hypot(fit[2], fit[3]))
+    common = harmonics(window_time, window_body, frequency, 1)[0]
+    # below a microvolt the body carries no tone, only rounding
+    if common < 1e-6 or residue <= 0:
+        raise ValueError("no common-mode tone at the body or no residue at the output")
+    swing = float(numpy.max(numpy.abs(window_summing - numpy.mean(window_summing))))
+    return 20*numpy.log10(gain*common/residue), residue, swing
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("thd", "gain"):
-        raise SystemExit("usage: tone.py thd|gain  (reads $SIGNOFF_DIR)")
+    if len(argv) != 2 or argv[1] not in ("thd", "gain", "common"):
+        raise SystemExit("usage: tone.py thd|gain|common  (reads $SIGNOFF_DIR)")
     folder = os.environ.get("SIGNOFF_DIR", ".")
     if argv[1] == "thd":
         time, (output, _, _) = read_wave(os.path.join(folder, "thd_wave.txt"))
         print(f"thd_pct = {thd_percent(time, output, 1e3):.6g}")
         print(f"vout_vpp = {peak_to_peak(time, output, 1e3):.6g}")
+    elif argv[1] == "common":
+        gain = numpy.loadtxt(os.path.join(folder, "cmrr_transient_gain.txt"), ndmin=2)
+        if gain.shape != (1, 2) or not numpy.all(numpy.isfinite(gain)) or gain[0, 1] <= 0:
+            raise ValueError(f"differential gain at 50 Hz unreadable, {gain.shape} values")
+        time, (output, body, positive, _) = read_wave(os.path.join(folder, "cmrr_transient_wave.txt"))
+        rejection, residue, swing = common_mode(time, output, body, positive, gain[0, 1], 50)
+        print(f"cmrr_transient_db = {rejection:.6g}")
+        print(f"residue_uv = {residue*1e6:.6g}")
+        print(f"summing_swing_mv = {swing*1e3:.6g}")
     else:
         time, (output, positive, negative) = read_wave(os.path.join(folder, "function_wave.txt"))
         print(f"gain_db = {gain_db(time, output, positive - negative, 1e3):.6g}")

@@ -84,3 +84,32 @@ def test_command_prints_figures_and_fails_on_missing_file(tmp_path):
                             capture_output=True, text=True)
     assert failed.returncode != 0
     assert "function_wave.txt" in failed.stderr
+
+
+def test_common_mode_rejection_of_a_known_residue():
+    mains = 50
+    time = numpy.linspace(0, 3/mains, 30001)
+    phase = 2*math.pi*mains*time
+    body = 0.65 + 0.1*numpy.sin(phase)
+    # 100 x 0.1 V over 10 uV of residue is 120 dB, on a slow drift the fit removes
+    output = 0.65 + 1e-5*numpy.sin(phase + 0.4) + 2e-3*time
+    summing = 0.65 + 0.05*numpy.sin(phase)
+    rejection, residue, swing = tone.common_mode(time, output, body, summing, 100, mains)
+    assert rejection == pytest.approx(120.0, abs=0.05)
+    assert residue == pytest.approx(1e-5, rel=1e-2)
+    assert swing == pytest.approx(0.05, rel=1e-3)
+
+
+def test_common_mode_without_a_tone_fails():
+    mains = 50
+    time = numpy.linspace(0, 3/mains, 30001)
+    flat = numpy.full_like(time, 0.65)
+    with pytest.raises(ValueError):
+        tone.common_mode(time, flat + 1e-5*numpy.sin(2*math.pi*mains*time), flat, flat, 100, mains)
+
+
+def test_common_command_fails_on_unreadable_gain(tmp_path):
+    (tmp_path/"cmrr_transient_gain.txt").write_text("50 nan\n")
+    failed = subprocess.run([sys.executable, Path(tone.__file__), "common"], env={"SIGNOFF_DIR": str(tmp_path)},
+                            capture_output=True, text=True)
+    assert failed.returncode != 0
