@@ -15,11 +15,23 @@ LEAVES := laibex_ota laibex_cap_array laibex_pseudores laibex_well_divider laibe
 	laibex_output_switch
 LAYOUTS := $(foreach leaf,$(LEAVES),$(if $(wildcard layout/$(leaf).py),build/gds/$(leaf).gds))
 
-build: build/circuits/laibex_cap_array.spice $(LAYOUTS) build/model/laibex_channel.osdi
+LEAF_LAYOUTS := $(foreach leaf,$(LEAVES),build/gds/$(leaf).gds)
+CHANNEL := $(if $(wildcard layout/laibex_channel.py),build/gds/laibex_channel.gds)
+
+build: build/circuits/laibex_cap_array.spice build/circuits/lvs/laibex_channel.spice $(LAYOUTS) $(CHANNEL) \
+	build/model/laibex_channel.osdi
 
 build/circuits/laibex_cap_array.spice: circuits/cap_array.py
 	mkdir -p build/circuits
 	$(PYTHON) circuits/cap_array.py $@
+
+build/circuits/lvs/laibex_channel.spice: circuits/lvs_schematic.py $(wildcard circuits/*.spice)
+	$(PYTHON) circuits/lvs_schematic.py $@
+
+# The channel places every leaf's layout and writes its LEF beside the GDS.
+build/gds/laibex_channel.gds: layout/laibex_channel.py layout/sky130.py $(LEAF_LAYOUTS)
+	mkdir -p build/gds build/lef
+	$(PYTHON) layout/laibex_channel.py $@ build/lef/laibex_channel.lef
 
 build/gds/%.gds: layout/%.py layout/sky130.py
 	mkdir -p build/gds

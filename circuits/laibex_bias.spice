@@ -33,8 +33,4 @@ XS4 startup nbias vss vss sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 p
 * injector into the PMOS gates
 XS5 pbias startup vss vss sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ESTIMATED WIRE LOADS
-Cwire_nbias nbias vss 5f
-Cwire_pbias pbias vss 5f
-
 .ends laibex_bias

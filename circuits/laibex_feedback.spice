@@ -38,20 +38,11 @@ XDN2 vss tap2 sky130_fd_pr__model__parasitic__diode_ps2dn area=6.6 perim=13.4
 XDN3 vss tap3 sky130_fd_pr__model__parasitic__diode_ps2dn area=6.6 perim=13.4
 XDN4 vss tap4 sky130_fd_pr__model__parasitic__diode_ps2dn area=6.6 perim=13.4
 
-* ESTIMATED PARASITICS
-* The MIM card has no bottom plate, so these are estimates until the array is
-* drawn. Met3 plate of about 12,100 um^2 under C1 at 12.4 aF/um^2 plus its
-* outer edge, and about 121 um^2 plus edge under each C2.
-Cbottom_inp inp vss 190f
-Cbottom_inn inn vss 190f
-Cbottom_vcm vcm vss 5f
-Cbottom_out out vss 5f
-* estimated wire load on the summing nodes
+* TOP-LEVEL WIRE LOADS
+* The drawn leaves carry their own wiring. These estimate the channel's
+* top-level wires, which the channel's own configuration extracts.
 Cwire_sum_p sum_p vss 5f
 Cwire_sum_n sum_n vss 5f
-* estimated bridging between the C2 plates and their wires
-Cbridge_p sum_p vcm 2f
-Cbridge_n sum_n out 2f
 * estimated wire load on the divider taps
 Cwire_tap1 tap1 vss 2f
 Cwire_tap2 tap2 vss 2f
