@@ -144,8 +144,9 @@ yield-search: build
 plots: build
 	$(PYTHON) doc/plots/make_plots.py
 
-layout-plot: build/gds/laibex_ota.gds
-	$(PYTHON) doc/plots/ota_layout.py build/gds/laibex_ota.gds doc/plots/ota_layout.png
+layout-plot: build/gds/laibex_ota.gds build/gds/laibex_channel.gds
+	$(PYTHON) doc/plots/layout.py build/gds/laibex_ota.gds doc/plots/ota_layout.png
+	$(PYTHON) doc/plots/layout.py build/gds/laibex_channel.gds doc/plots/channel_layout.png
 
 ci: build test signoff
 

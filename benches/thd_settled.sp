@@ -16,6 +16,11 @@ Vsignal_n sig_n body dc 0 ac 0.5 180 sin(0 {-drive/2} 1k)
 xfixture sig_p sig_n inp inn vcm_source vcm settle_source settle out 0 laibex_fixture
 xdut inp inn out vcm settle vdd 0 laibex_channel
 
+* KLU takes a third off the 12 s transient on the extracted leaves, which
+* otherwise runs close to the bench's 20 minutes. This deck runs no .noise,
+* which KLU breaks.
+.options klu
+
 .control
 * Keep the default reltol: a tighter one fails the operating point at ss_cold,
 * where the strings are near 1/gmin.

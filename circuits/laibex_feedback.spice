@@ -39,14 +39,14 @@ XDN3 vss tap3 sky130_fd_pr__model__parasitic__diode_ps2dn area=6.6 perim=13.4
 XDN4 vss tap4 sky130_fd_pr__model__parasitic__diode_ps2dn area=6.6 perim=13.4
 
 * TOP-LEVEL WIRE LOADS
-* The drawn leaves carry their own wiring. These estimate the channel's
-* top-level wires, which the channel's own configuration extracts.
-Cwire_sum_p sum_p vss 5f
-Cwire_sum_n sum_n vss 5f
-* estimated wire load on the divider taps
-Cwire_tap1 tap1 vss 2f
-Cwire_tap2 tap2 vss 2f
-Cwire_tap3 tap3 vss 2f
-Cwire_tap4 tap4 vss 2f
+* The drawn leaves carry their own wiring. These are the channel's top-level
+* wires, from its extraction less what the leaves hold. The tap buses run the
+* width of the block to the divider, so they are the largest.
+Cwire_sum_p sum_p vss 13f
+Cwire_sum_n sum_n vss 13f
+Cwire_tap1 tap1 vss 28f
+Cwire_tap2 tap2 vss 36f
+Cwire_tap3 tap3 vss 36f
+Cwire_tap4 tap4 vss 36f
 
 .ends laibex_feedback

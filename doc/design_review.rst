@@ -75,8 +75,8 @@ Findings on the plan
      - C1 written with m shares one mismatch draw, which costs the CMRR about
        a factor of ten.
      - Stretch row
-     - C1 is 100 repeated unit instances typed out by circuits/input_cap.py.
-     - tests/test_input_cap.py counts 100 units and no m= in any circuit, and
+     - C1 is 100 repeated unit instances typed out by circuits/cap_array.py.
+     - tests/test_cap_array.py counts 100 units and no m= in any circuit, and
        the cmrr bench runs 30 mismatch samples.
    * - DR7
      - A pass count cannot rank yields near 99%, and the planned CI search
@@ -351,3 +351,56 @@ Review of the revised plan
        the spread over 30 mismatch samples.
      - recovery_step_release and recovery_powerup_release (within 100 mV
        from 1 ms after release) at every corner at 0 and 70 C.
+
+Review of the drawn channel
+---------------------------
+
+The step that draws every block and assembles the channel was reviewed in
+the same way. V11 to V13 belong to the restore, low-power and lead-off
+step, which is not built yet, and stand in its own review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - V14
+     - The feedback network keeps the well-diode stand-ins and ideal wire
+       loads. The sign-off's LVS fails any ideal element and Magic extracts
+       no n-well diode, so the assembled channel can never match its
+       simulation netlist.
+     - Blocks a row
+     - circuits/lvs_schematic.py writes a schematic of kit devices alone
+       from the simulation netlist, dropping the wire loads and the
+       stand-ins. The rows on the extracted channel run without the
+       stand-ins, whose leakage flows into driven wells, and the datasheet
+       says so.
+     - LVS of signoff/laibex_channel.toml, its rebuilt check of
+       circuits/lvs/laibex_channel.spice, and tests/test_lvs_schematic.py,
+       which checks that the two netlists agree but for what is dropped.
+   * - V15
+     - Six drawn leaves and the assembled channel add their sign-offs to a
+       CI that already took 13.8 to 17 minutes in series.
+     - Margin
+     - make signoff runs signoff/laibex.toml on six cores while the other
+       configurations run one after another on two. No row was dropped.
+     - The README's table of each configuration's measured time and the CI
+       time of the last clean-clone run.
+   * - V16
+     - The cmrr bench is small-signal, while mains on a body reaches
+       hundreds of millivolts and moves the tail and the pair's V_SD with
+       it. A transient run at review gave 70.5 dB at fs, 1.6 V and 70 C
+       against 77.3 dB small-signal.
+     - Margin
+     - A transient bench drives 200 mVpp of 50 Hz on the body over the
+       300 mV electrode offset and fits the 50 Hz residue at the output.
+       With every leaf extracted our bench gives 78.6 dB at that crossing,
+       1.3 dB under the small-signal 79.8 dB, so the review's 70.5 dB was
+       not reproduced.
+     - cmrr_transient (at least 70 dB) and cmrr_transient_target (80 dB,
+       a stretch row) at every corner, and the same bench at the twelve
+       crossings (doc/notes/crossings.md).

@@ -1,5 +1,6 @@
 import sys
 
+import sky130
 from sky130 import LICON, LICON_PITCH, MCON, MCON_PITCH, MIM_KEEPOUT, NWELL_ENCLOSURE, VIA1, VIA2, VIA3, nm, snap, write
 
 # DEVICE SIZES (um), as in circuits/laibex_bias.spice
@@ -28,26 +29,7 @@ BAR_SPACE = 300             # diffusion edge to poly bar
 STRIP_PITCH = 920           # pull-up strips
 
 
-class Shapes:
-    def __init__(self):
-        self.boxes = []
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.boxes.append((layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def cut(self, layer, size, x, y):
-        self.box(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
-
-    def cuts(self, layer, size, pitch, x1, y1, x2, y2):
-        columns = max(1, (x2 - x1 - size) // pitch + 1)
-        rows = max(1, (y2 - y1 - size) // pitch + 1)
-        left = snap((x1 + x2 - (columns - 1) * pitch - size) / 2)
-        bottom = snap((y1 + y2 - (rows - 1) * pitch - size) / 2)
-        for column in range(columns):
-            for row in range(rows):
-                x, y = left + column * pitch, bottom + row * pitch
-                self.box(layer, x, y, x + size, y + size)
-
+class Shapes(sky130.Shapes):
     def via1(self, x, y):
         """via1 with a met2 landing."""
         self.cut("via1", VIA1, x, y)
@@ -64,12 +46,6 @@ class Shapes:
         self.cut("licon", LICON, x, y)
         self.box("li", x - 85, y - 165, x + 85, y + 165)
         self.box("npc", x - 185, y - 185, x + 185, y + 185)
-
-    def pad(self, x, y):
-        """mcon and met1 over an li end."""
-        self.box("li", x - 85, y - 165, x + 85, y + 165)
-        self.cut("mcon", MCON, x, y)
-        self.box("met1", x - 130, y - 210, x + 130, y + 210)
 
 
 # MOS

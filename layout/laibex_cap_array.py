@@ -1,7 +1,7 @@
 import sys
 
 import klayout.db as db
-from sky130 import LABEL_PURPOSE, LAYERS, VIA2, VIA3
+from sky130 import LABEL_PURPOSE, LAYERS, LICON, LICON_PITCH, MCON, MCON_PITCH, VIA1, VIA2, VIA3
 
 # FLOORPLAN
 # One letter a 10 x 10 um unit, top row first, as in circuits/laibex_cap_array.spice:
@@ -59,6 +59,8 @@ VIA4_PITCH = 1800
 SPINE = 1000                # inp and inn spines, met2 under met3
 SPINE_GAP = 1500            # spine to the capm of the side dummies
 BRIDGE = 2000               # met4 between dummies
+TAP_GAP = 1000              # substrate ring outside everything else
+TAP_RING = 600
 
 
 class Shapes:
@@ -280,6 +282,29 @@ def draw():
             shapes.box("met4", "vss", x + UNIT - TOP_INSET, y + UNIT // 2 - BRIDGE // 2,
                        unit_origin(row, column + 1)[0] + TOP_INSET, y + UNIT // 2 + BRIDGE // 2)
 
+    # SUBSTRATE RING
+    # Without it the array's substrate extracts as a floating node that couples
+    # inp and inn to the summing nodes. Two opposite corners join it to the dummy ring.
+    x1 = min(box[2] for box in shapes.boxes) - TAP_GAP
+    y1 = min(box[3] for box in shapes.boxes) - TAP_GAP
+    x2 = max(box[4] for box in shapes.boxes) + TAP_GAP
+    y2 = max(box[5] for box in shapes.boxes) + TAP_GAP
+    substrate_ring(shapes, x1, y1, x2, y2)
+    for corner, towards in (((x1 - TAP_RING // 2, y1 - TAP_RING // 2), 1),
+                            ((x2 + TAP_RING // 2, y2 + TAP_RING // 2), -1)):
+        cx, cy = corner
+        dummy = unit_origin(-1, -1) if towards == 1 else unit_origin(count_rows, count_columns)
+        tx = dummy[0] + UNIT // 2
+        ty = dummy[1] + UNIT // 2
+        shapes.box("via1", "vss", cx - VIA1 // 2, cy - VIA1 // 2, cx + VIA1 // 2, cy + VIA1 // 2)
+        shapes.box("met2", "vss", cx - 185, cy - 185, cx + 185, cy + 185)
+        shapes.box("via2", "vss", cx - VIA2 // 2, cy - VIA2 // 2, cx + VIA2 // 2, cy + VIA2 // 2)
+        shapes.box("met3", "vss", cx - 250, cy - 250, cx + 250, cy + 250)
+        shapes.box("via3", "vss", cx - VIA3 // 2, cy - VIA3 // 2, cx + VIA3 // 2, cy + VIA3 // 2)
+        # met4 along the ring's corner and into the corner dummy's top plate
+        shapes.box("met4", "vss", cx - 400, cy - 400 * towards, cx + 400, ty + 400 * towards)
+        shapes.box("met4", "vss", cx - 400 * towards, ty - 400, tx, ty + 400)
+
     # PORT LABELS
     labels = []
     for net in ("inp", "inn"):
@@ -293,6 +318,24 @@ def draw():
     x, y = unit_origin(-1, -1)
     labels.append(("vss", "met4", x + UNIT // 2, y + UNIT // 2))
     return shapes, labels, (left + right) // 2, (bottom + top) // 2
+
+
+def substrate_ring(shapes, x1, y1, x2, y2):
+    """p-tap ring round the box, strapped in li and met1, on vss."""
+    outer = (x1 - TAP_RING, y1 - TAP_RING, x2 + TAP_RING, y2 + TAP_RING)
+    sides = [(outer[0], outer[1], outer[2], y1), (outer[0], y2, outer[2], outer[3]),
+             (outer[0], y1, x1, y2), (x2, y1, outer[2], y2)]
+    for index, (a, b, c, d) in enumerate(sides):
+        for layer in ("tap", "li", "met1"):
+            shapes.box(layer, "vss", a, b, c, d)
+        # The sides stop their cuts short of the corners, where the top and bottom have theirs.
+        inset = 215 if index < 2 else 400
+        shapes.cuts("licon", "vss", LICON, LICON_PITCH, a + 215, b + inset, c - 215, d - inset)
+        shapes.cuts("mcon", "vss", MCON, MCON_PITCH, a + 215, b + inset, c - 215, d - inset)
+    shapes.box("psdm", "vss", outer[0] - 125, outer[1] - 125, outer[2] + 125, y1 + 125)
+    shapes.box("psdm", "vss", outer[0] - 125, y2 - 125, outer[2] + 125, outer[3] + 125)
+    shapes.box("psdm", "vss", outer[0] - 125, y1, x1 + 125, y2)
+    shapes.box("psdm", "vss", x2 - 125, y1, outer[2] + 125, y2)
 
 
 # CHECKS

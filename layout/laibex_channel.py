@@ -27,6 +27,7 @@ SPINE_END = 137600                      # right end of both summing-node spines
 SPINE_P = 207300
 SPINE_N = -6900
 STRIP_END = OTA[1] + 79330
+STACK = 132650                          # via4 of the sum_p stack onto the OTA strip
 BIAS = (300000, 151670)                 # mirrored, so its iref and vdd lines reach left
 DIVIDER = (313300, 44260)
 
@@ -133,7 +134,6 @@ def summing_node(channel, flip):
     def y(value):
         return MIRROR - value if flip else value
     x0 = X_N if flip else X_P
-    name = "n" if flip else "p"
     mirror = db.Trans.M0 if flip else db.Trans.R0
 
     # STACK ONTO THE OTA STRIP
@@ -141,13 +141,13 @@ def summing_node(channel, flip):
     channel.via("via2", x0, y(130300))
     channel.via("via3", x0, y(131100))
     channel.box("met4", x0 - 600, y(130500), x0 + 600, y(133250))
-    channel.via("via4", x0, y(132650))
+    channel.via("via4", x0, y(STACK))
 
     # TO THE SPINE
     # Both wires are the same length: the sum_n strip is 21 um further right,
     # and its wire 21 um shorter in y.
     spine_y = SPINE_N if flip else SPINE_P
-    channel.wire("met5", x0, y(131850 + 800), x0, spine_y)
+    channel.wire("met5", x0, y(STACK), x0, spine_y)
     channel.wire("met5", SPINE_END - 800, spine_y, x0, spine_y)
 
     # SWITCH AND STRING

@@ -1,5 +1,6 @@
 import sys
 
+import sky130
 from sky130 import LICON, LICON_PITCH, MCON, MCON_PITCH, NWELL_ENCLOSURE, nm, write
 
 # DEVICE SIZES (um), as in circuits/laibex_pseudores.spice
@@ -23,16 +24,7 @@ SUBSTRATE_TAP = 840         # diffusion bottom to the vss strip
 PAD = 370                   # met1 port pads
 
 
-class Shapes:
-    def __init__(self):
-        self.boxes = []
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.boxes.append((layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def cut(self, layer, size, x, y):
-        self.box(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
-
+class Shapes(sky130.Shapes):
     def contact(self, x, y):
         """licon, li landing and mcon stacked at one place."""
         self.cut("licon", LICON, x, y)

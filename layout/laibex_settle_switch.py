@@ -1,6 +1,6 @@
 import sys
 
-from sky130 import LICON, MCON, NWELL_ENCLOSURE, nm, write
+from sky130 import DRAIN, NWELL_ENCLOSURE, TAP, Shapes, gate, li_line, mos, nm, tap, write
 
 # DEVICE SIZES (um), as in circuits/laibex_settle_switch.spice
 SWITCH_LENGTH = 0.35        # XM1, pfet_01v8_lvt
@@ -11,68 +11,12 @@ PORTS = ["a", "hold", "settle", "vdd", "vss"]
 
 
 # RULES (nm)
-DRAIN = 290                 # gives the schematic's ad of 0.1218 um^2
 ENDCAP = 130
 GATE_CONTACT = 400          # diffusion edge to the middle of a gate licon
-TAP = 410
 TAP_SPACE = 270
-IMPLANT = 125
 WELL_SPACE = 1270
 WELL_WIDTH = 840
-PAD = (260, 420)            # met1 pad over one licon, above the 0.083 um^2 minimum
 ROW_GAP = 1080              # n diffusion top to p diffusion bottom
-
-
-class Shapes:
-    def __init__(self):
-        self.boxes = []
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.boxes.append((layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def cut(self, layer, size, x, y):
-        self.box(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
-
-    def pad(self, x, y):
-        """mcon and met1 pad over li at one place."""
-        self.box("li", x - 85, y - 165, x + 85, y + 165)
-        self.cut("mcon", MCON, x, y)
-        self.box("met1", x - PAD[0] // 2, y - PAD[1] // 2, x + PAD[0] // 2, y + PAD[1] // 2)
-
-
-def mos(shapes, x, y, length, implant):
-    """One finger, diffusion from (x, y). Returns the source and drain columns and the gate's middle."""
-    width = nm(WIDTH)
-    right = x + 2 * DRAIN + length
-    shapes.box("diff", x, y, right, y + width)
-    shapes.box(implant, x - IMPLANT, y - IMPLANT, right + IMPLANT, y + width + IMPLANT)
-    columns = (x + DRAIN // 2, right - DRAIN // 2)
-    for column in columns:
-        shapes.cut("licon", LICON, column, y + width // 2)
-    return columns, x + DRAIN + length // 2
-
-
-def gate(shapes, centre, length, y1, y2, contact):
-    """Gate poly from y1 to y2 with a licon, li and npc at height contact."""
-    shapes.box("poly", centre - length // 2, y1, centre + length // 2, y2)
-    shapes.cut("licon", LICON, centre, contact)
-    shapes.box("li", centre - 85, contact - 165, centre + 85, contact + 165)
-    shapes.box("npc", centre - 185, contact - 185, centre + 185, contact + 185)
-
-
-def tap(shapes, x, y, implant):
-    """A tap of one licon, diffusion from (x, y); returns its middle."""
-    shapes.box("tap", x, y, x + TAP, y + nm(WIDTH))
-    shapes.box(implant, x - IMPLANT, y - IMPLANT, x + TAP + IMPLANT, y + nm(WIDTH) + IMPLANT)
-    middle = (x + TAP // 2, y + nm(WIDTH) // 2)
-    shapes.cut("licon", LICON, *middle)
-    return middle
-
-
-def li_line(shapes, x1, y1, x2, y2):
-    """li of 0.17 um between two licon middles on one axis, 0.08 um past each licon along it."""
-    along, across = (165, 85) if y1 == y2 else (85, 165)
-    shapes.box("li", min(x1, x2) - along, min(y1, y2) - across, max(x1, x2) + along, max(y1, y2) + across)
 
 
 def build():

@@ -1,6 +1,6 @@
 import sys
 
-from sky130 import LICON, MCON, MCON_PITCH, VIA1, nm, snap, write
+from sky130 import LICON, MCON, MCON_PITCH, VIA1, Shapes, nm, snap, write
 
 # DEVICE SIZES (um), as in circuits/laibex_well_divider.spice
 WIDTH = 0.35
@@ -25,24 +25,6 @@ RING_SIDE = 750             # body edge to the tap ring
 RING_END = 2850
 STUB = 400                  # met2 port stubs
 STUB_OUT = 1000             # stub length past the ring
-
-
-class Shapes:
-    def __init__(self):
-        self.boxes = []
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.boxes.append((layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def cuts(self, layer, size, pitch, x1, y1, x2, y2):
-        columns = max(1, (x2 - x1 - size) // pitch + 1)
-        rows = max(1, (y2 - y1 - size) // pitch + 1)
-        left = snap((x1 + x2 - (columns - 1) * pitch - size) / 2)
-        bottom = snap((y1 + y2 - (rows - 1) * pitch - size) / 2)
-        for column in range(columns):
-            for row in range(rows):
-                x, y = left + column * pitch, bottom + row * pitch
-                self.box(layer, x, y, x + size, y + size)
 
 
 def segments():

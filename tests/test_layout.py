@@ -43,3 +43,18 @@ def test_widened_trunks_keep_apart():
     (_, x1, x2, _), (_, y1, y2, _) = sorted(wide, key=lambda t: t[1])
     assert (x1, y2) == (0, 9000)
     assert y1 - x2 >= laibex_ota.TRUNK
+
+
+def test_channel_summing_wires_are_the_same_length():
+    import laibex_channel as channel
+    stack_p = channel.STACK
+    stack_n = channel.MIRROR - stack_p
+    length_p = (channel.X_P - channel.SPINE_END) + (channel.SPINE_P - stack_p)
+    length_n = (channel.X_N - channel.SPINE_END) + (stack_n - channel.SPINE_N)
+    assert length_p == length_n
+
+
+def test_channel_buses_mirror_about_the_ota():
+    import laibex_channel as channel
+    for net, y in channel.BUS_P.items():
+        assert channel.BUS_N[net] == channel.MIRROR - y

@@ -19,30 +19,32 @@ laibex is a capacitively coupled ECG and EMG amplifier channel in SKY130 for a w
 
 ## Results
 
-The OTA is drawn, and every transistor figure in this table simulates the channel with the extracted OTA and the other blocks as schematics. The model row compares the Verilog-A model with that circuit at the same corner. The figures come from `make signoff`, which runs `signoff run` on both configurations in signoff/, over the locked corners tt (1.8 V, 27 C), ss_cold (1.6 V, 0 C), ss_hot (1.6 V, 70 C) and ff_hot (2.0 V, 70 C). The datasheet in doc/datasheet.md gives every corner, and marks each figure as extracted, schematic or model.
+Every block is drawn. Every transistor figure in this table simulates the channel with each leaf's extracted netlist, the top-level wires estimated and the strings' well-diode stand-ins in place. The model row compares the Verilog-A model with that circuit at the same corner. The figures come from `signoff run signoff/laibex.toml`, part of `make signoff`, over the locked corners tt (1.8 V, 27 C), ss_cold (1.6 V, 0 C), ss_hot (1.6 V, 70 C) and ff_hot (2.0 V, 70 C). The datasheet in doc/datasheet.md gives every corner, and marks each figure as extracted, schematic or model. The assembled channel, extracted whole, has its own rows (Layout, below).
 
 | row | limit | tt | worst | worst corner |
 |---|---|---|---|---|
-| midband gain at 100 Hz | 40 ± 0.5 dB | 39.84 dB | 39.83 dB | ff_hot |
-| input-referred noise, 0.5 Hz to 1 kHz | < 6 uVrms | 2.14 uVrms | 4.05 uVrms | ff_hot |
-| lower -3 dB corner | < 2 Hz | 0.8 mHz | 0.089 Hz | ff_hot |
-| upper -3 dB corner | > 5 kHz | 32.0 kHz | 25.0 kHz | ss_cold |
-| phase margin | ≥ 55° | 85.7° | 85.1° | ff_hot |
-| THD at 1 Vpp, 1 kHz, 1.6 V | < 1% | 0.079% | 0.161% | ff_hot |
-| THD after 12 s of the same tone (a row of our own) | < 1% | 0.147% | 0.147% | tt |
-| input-referred PSRR at 1 kHz | ≥ 60 dB | 84.8 dB | 82.1 dB | ss_cold |
-| supply current, whole channel | < 20 uA at tt | 15.2 uA | | |
-| tail headroom at 1.6 V | ≥ 50 mV | 186.6 mV | 112.7 mV | ss_cold |
-| start-up after a 10 us ramp | ≤ 100 us | 10.0 us at 0 C | 10.0 us | tt and ff_hot at 0 C |
-| gain of a 1 kHz tone over a 300 mV electrode offset (transient) | 40 ± 0.5 dB | 39.84 dB | 39.83 dB | ff_hot |
-| first-stage balance (a row of our own) | within 10 mV | −2.3 mV | −5.4 mV | ss_hot |
-| CMRR at 50 Hz, nominal circuit (a row of our own) | ≥ 70 dB | 87.4 dB | 85.5 dB | ff_hot |
-| output within 100 mV of vcm from 1 ms after settle (rows of our own) | ≤ 100 mV | 39.4 mV | 44.1 mV | ff_hot at 0 C |
-| CMRR at 50 Hz, 30 mismatch samples (stretch) | ≥ 70 dB | 83.2 dB worst sample | | |
+| midband gain at 100 Hz | 40 ± 0.5 dB | 39.92 dB | 39.91 dB | ss_cold |
+| input-referred noise, 0.5 Hz to 1 kHz | < 6 uVrms | 2.30 uVrms | 4.15 uVrms | ff_hot |
+| lower -3 dB corner | < 2 Hz | 0.8 mHz | 0.086 Hz | ff_hot |
+| upper -3 dB corner | > 5 kHz | 29.1 kHz | 22.7 kHz | ss_cold |
+| phase margin | ≥ 55° | 86.1° | 85.5° | ff_hot |
+| THD at 1 Vpp, 1 kHz, 1.6 V | < 1% | 0.082% | 0.169% | ff_hot |
+| THD after 12 s of the same tone (a row of our own) | < 1% | 0.150% | 0.150% | tt |
+| input-referred PSRR at 1 kHz | ≥ 60 dB | 84.5 dB | 81.8 dB | ss_cold |
+| supply current, whole channel | < 20 uA at tt | 15.0 uA | | |
+| tail headroom at 1.6 V | ≥ 50 mV | 187.8 mV | 114.0 mV | ss_cold |
+| start-up after a 10 us ramp | ≤ 100 us | 8.3 us at 0 C | 10.0 us | ss_cold and ss_hot at 0 C |
+| gain of a 1 kHz tone over a 300 mV electrode offset (transient) | 40 ± 0.5 dB | 39.91 dB | 39.90 dB | ss_cold |
+| first-stage balance (a row of our own) | within 10 mV | −1.4 mV | −4.1 mV | ss_hot |
+| CMRR at 50 Hz, nominal circuit (a row of our own) | ≥ 70 dB | 87.9 dB | 86.0 dB | ss_hot |
+| CMRR at 50 Hz from 200 mVpp of common mode over 300 mV offset, transient (a row of our own) | ≥ 70 dB | 87.8 dB | 85.6 dB | ss_cold |
+| output within 100 mV of vcm from 1 ms after settle (rows of our own) | ≤ 100 mV | 39.6 mV | 43.9 mV | ff_hot at 0 C |
+| CMRR at 50 Hz, 30 mismatch samples (stretch) | ≥ 70 dB | 83.6 dB worst sample | | |
+| transient CMRR design target (stretch) | ≥ 80 dB | 87.8 dB | 85.6 dB | ss_cold |
 | yield on gain, noise and phase margin, 100 samples (stretch) | ≥ 99% | 100% | | |
-| Verilog-A model's upper corner against the transistors | ≤ 10% | 0.26% | 0.41% | ff_hot |
+| Verilog-A model's upper corner against the transistors | ≤ 10% | 0.23% | 0.34% | ff_hot |
 
-The channel's sign-off ends SIGNOFF OPEN. Every row above is met. What stays open is the rows of the devices bench, which reads devices by name and so runs on the schematic OTA alone (`make devices`), and signoff/pending gives the reason. The OTA's own sign-off ends SIGNOFF PASS. Rows of our own also bound every bench's supply current and offsets at every corner, the settle switches' leakage and charge injection, and the model's gain, noise and PSRR against the transistors.
+The channel's sign-off ends SIGNOFF OPEN. Every row above is met. What stays open is the rows of the devices bench, which reads devices by name and so runs on the schematic OTA alone (`make devices`), and signoff/pending gives the reason. Every drawn block's sign-off and the assembled channel's end SIGNOFF PASS. Rows of our own also bound every bench's supply current and offsets at every corner, the settle switches' leakage and charge injection, and the model's gain, noise and PSRR against the transistors. At the crossings of the supply, temperature, process and passive ranges (doc/notes/crossings.md) the nominal CMRR is at least 76.7 dB, the transient CMRR at least 75.0 dB and the noise at most 4.16 uVrms, so the transient row's 80 dB target is missed at fs_hot and fs_hot_high.
 
 ## Verilog-A model
 
@@ -50,30 +52,56 @@ model/laibex_channel.va is the channel's linear model: midband gain, lower and u
 
 ## Planted faults
 
-Each fault is a patch in tests/faults/ that the sign-off applies to a copy of the project. Every one must fail its check.
+Each fault is a patch in tests/faults/ that the sign-off applies to a copy of the project, which it then rebuilds. Every one must fail its check. A fault in a drawn block makes the same slip in its schematic and its layout script, so LVS still matches and the row must catch it.
 
 | fault | block | fails |
 |---|---|---|
 | feedback_two_units | the negative C2 of two units, about 6 dB less gain | gain |
 | no_startup | the bias start-up injector left out | start-up |
-| settle_well_on_vdd | the summing-node switch's well on vdd | settle leakage |
+| settle_well_on_vdd | the summing-node switch's well on vdd | settle leakage (channel), switch leakage (switch sign-off) |
 | bias_resistor_width | the bias resistor in its 0.69 um wide variant, so every current doubles and the model's upper pole, noise and supply coupling move | supply current |
-| ota_pair_gate_swap | one input finger of the drawn pair on the wrong gate net | LVS (OTA sign-off) |
+| ota_pair_gate_swap | one input finger of the drawn pair on the wrong gate net, in the layout alone | LVS (OTA sign-off) |
+| cap_array_top_plate_on_sum_n | one C1p unit's top plate strapped to sum_n, in the layout alone | LVS (array sign-off) |
 
-## Drawn OTA
+## Layout
 
-layout/laibex_ota.py draws the OTA with klayout.db, and `make build` writes build/gds/laibex_ota.gds. The input pair is two rows of four fingers, ABBA over BAAB, with a dummy shorted to the end drain at each end of each row, in its own n-well on the tail. The mirror load is a checkerboard of two-finger units with the push copy in the centre, and the degeneration resistors sit side by side in common centroid. Tap rings surround the pair, the load, the supply-side PMOS and the pull devices. Device sizes are named constants at the top of the script. doc/plots/ota_layout.png (`make layout-plot`) shows the drawn cell.
+Every block is drawn by its own short klayout.db script in layout/, and `make build` writes build/gds/CELL.gds for each. layout/sky130.py holds the layer numbers and the rules they share. Each leaf has its own configuration in signoff/ (kind analog), which includes the locked corners of signoff/laibex_blocks.limits.toml and holds the leaf to DRC in the KLayout and Magic decks, LVS, extraction and rows of our own on that block alone. Every one ends SIGNOFF PASS. Areas are bounding boxes and wiring is the capacitance that extraction adds, both from the leaf's own sign-off.
 
-signoff/laibex_ota.toml judges the cell alone. `signoff run signoff/laibex_ota.toml` ends SIGNOFF PASS with these figures:
+| block | area, um² | wiring, fF | rows of our own, on the extracted leaf at every corner |
+|---|---|---|---|
+| laibex_cap_array | 38,033 (167.4 x 227.2 um) | 4,067 | C1/C2 on each side, 99.59 to 99.68 (99 to 101); C2n against C2p with wiring, 0.00% (within 0.5%) |
+| laibex_ota | 11,140 (138.7 x 80.3 um) | 1,408 | supply current, reference current, output offset, drift |
+| laibex_well_divider | 8,578 (64.7 x 132.7 um) | 50 | tap fractions within 1%; total 7.25 to 9.05 MOhm (6.5 to 10) |
+| laibex_bias | 3,442 (63.1 x 54.5 um) | 216 | iref into a copy of the OTA's diode, 0.79 to 1.29 uA (0.7 to 1.45) |
+| laibex_pseudores | 68 (25.7 x 2.7 um) | 11 | asymmetry of ±100 mV across the string, −8.3 to −4.3% (−12 to −2%); inner nodes between their wells |
+| laibex_settle_switch | 14 (4.7 x 2.9 um) | 1.7 | open leakage at 2 mV, at most 0.61 fA (1 fA); closed, 39 to 122 kOhm (25 to 200) |
+| laibex_output_switch | 11 (3.7 x 2.9 um) | 2.4 | closed, 9.6 to 41 kOhm (5 to 80) |
 
-| check | result |
-|---|---|
-| area (bounding box) | 11,140 um² (138.7 x 80.3 um) |
-| DRC, KLayout and Magic decks | no error |
-| LVS | 18 devices and 8 ports match |
-| wiring capacitance, extracted | 1,408 fF |
-| ota_supply_current, extracted OTA at tt (limit 20 uA) | 13.10 uA |
-| planted pair gate swap | caught by LVS |
+The capacitor array is a checkerboard of C1p and C1n units with both centroids on the centre, C2n and C2p side by side in the middle row, and a ring of dummies on vss. Its routing is point-symmetric with the two sides exchanged, which the script checks on every build, so sum_p and sum_n see the same neighbours. The OTA's input pair is two rows of four fingers, ABBA over BAAB, with end dummies, its mirror load a checkerboard of two-finger units, and its degeneration resistors in common centroid. The bias's core row is common-centroid about M1.
+
+layout/laibex_channel.py places the leaves and draws the top-level wires on fixed tracks written in the script. sum_p leaves the array's top spine and enters the OTA's positive input from above, and sum_n is its mirror image from the bottom spine. The two wires are the same length, and the strings and switches on each summing node sit in mirrored places with the same stubs. Extracted, sum_p and sum_n each carry 130.6 and 130.4 fF to vss, and the wiring beside C2 is 9.76 fF on the positive side and 9.43 fF on the negative side. The script writes the channel's LEF beside its GDS, with each port's pin at the edge of the block and every other metal under OBS. doc/plots/channel_layout.png (`make layout-plot`) shows the assembled channel.
+
+signoff/laibex_channel.toml judges the assembled channel as one cell: DRC, LVS against a schematic of kit devices alone (circuits/lvs/laibex_channel.spice, written by circuits/lvs_schematic.py), extraction, the LEF check and rows on the extracted whole channel at every corner. It ends SIGNOFF PASS. The channel is 394.7 x 242.5 um, 95,711 um², and extraction adds 5,932 fF of wiring.
+
+The table gives the channel's two rows (channel sign-off) beside the same figures of signoff/laibex.toml, where every leaf is extracted and the top-level wires are estimates (sign-off).
+
+| corner | gain, leaves extracted, dB | gain, channel extracted whole, dB | nominal CMRR, leaves extracted, dB | nominal CMRR, channel extracted whole, dB |
+|---|---|---|---|---|
+| tt | 39.915 | 39.914 | 87.92 | 87.76 |
+| ss_cold | 39.910 | 39.908 | 86.11 | 85.99 |
+| ss_hot | 39.918 | 39.916 | 85.99 | 85.87 |
+| ff_hot | 39.915 | 39.913 | 86.25 | 86.10 |
+
+The channel's rows run without the strings' well-diode stand-ins, which have no layout, so their leakage into the driven wells is left out there. The cost of the top-level wiring is the difference between the two configurations, 0.12 to 0.16 dB of nominal CMRR and 0.002 dB of gain.
+
+| view | file | made by |
+|---|---|---|
+| schematic | circuits/CELL.spice | hand-written, except laibex_cap_array.spice, which circuits/cap_array.py writes |
+| LVS schematic of the channel | circuits/lvs/laibex_channel.spice | circuits/lvs_schematic.py from the simulation netlist |
+| GDS | build/gds/CELL.gds | `make build`, from layout/CELL.py |
+| extracted netlist | build/signoff/NAME/netlists/CELL.spice | the sign-off's extraction (Magic), also `signoff extract signoff/NAME.toml CELL` into build/extracted/ |
+| LEF | build/lef/laibex_channel.lef | `make build`, from layout/laibex_channel.py |
+| model | build/model/laibex_channel.osdi | `make build`, from model/laibex_channel.va |
 
 ## Setting up and running
 
@@ -96,18 +124,18 @@ CI runs `.ci/run`, which installs what it uses, prints signoff/pending and runs 
 | make crossings | each block's shortest bench once at the crossings of the supply, temperature, process and passive ranges, outside CI (doc/notes/crossings.md) |
 | make model-records | the model's noise from 10 mHz and its 60 s record after an electrode step, at every corner, writing model/records.csv |
 | make plots | redraws the datasheet's plots from signoff sim runs |
-| make layout-plot | redraws doc/plots/ota_layout.png from the built OTA layout |
+| make layout-plot | redraws doc/plots/ota_layout.png and doc/plots/channel_layout.png from the built layouts |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| circuits/ | one block a file, hand-written SPICE; laibex_input_cap.spice is generated by input_cap.py |
-| benches/ | one ngspice deck a bench, the electrode and load fixture, tone.py (THD and tone gain) and area.py |
-| layout/ | laibex_ota.py, the klayout.db script that draws the OTA into build/gds/laibex_ota.gds |
+| circuits/ | one block a file, hand-written SPICE; laibex_cap_array.spice is generated by cap_array.py; lvs/ holds the channel's LVS schematic, written by lvs_schematic.py |
+| benches/ | one ngspice deck a bench, the electrode and load fixture, and tone.py (THD, tone gain and transient common mode) |
+| layout/ | one klayout.db script a block, laibex_channel.py for the assembly and its LEF, and sky130.py with the layers and rules they share |
 | model/ | the Verilog-A model, its bench and decks, and the long records with their results |
 | crossings/ | laibex_crossings.toml, the channel's configuration with the crossing corners added, run by make crossings outside CI |
 | sizing/ | the yield search, its candidates and its record |
-| signoff/ | laibex.toml and laibex_ota.toml, the copies of the locked limits, and pending |
+| signoff/ | laibex.toml for the channel's rows, one configuration a drawn block, laibex_channel.toml for the assembly, the copies of the locked limits, and pending |
 | tests/ | pytest; tests/cases for our own inputs, tests/faults for the planted faults |
 | doc/ | datasheet, design review table, notes on design failures |

@@ -38,7 +38,7 @@ In the kit's fs parameters the lvt PMOS threshold is 155 mV smaller in magnitude
 | whole channel | noise | noise |
 | whole channel | cmrr_transient | cmrr_transient, cmrr_transient_target (a stretch row) |
 
-Every bench except injection also carries its supply and offset rows. cmrr runs the nominal circuit alone, because thirty mismatch samples at twelve corners would take hours. Each run is one `signoff sim` on one ngspice thread, with CROSSING_JOBS runs at a time (three by default). Every bench simulates the extracted OTA except devices, which reads the OTA's devices by name and therefore runs with `--schematic`. The injection bench holds a replica summing node and no OTA. The bias, feedback network and switches are schematics in every run. The startup bench runs at 0 and 70 C at each corner besides the corner's own temperature, and headroom, devices and thd run at 1.6 V besides the corner's supply, as their rows ask.
+Every bench except injection also carries its supply and offset rows. cmrr runs the nominal circuit alone, because thirty mismatch samples at twelve corners would take hours. Each run is one `signoff sim` on one ngspice thread, with CROSSING_JOBS runs at a time (three by default). Every bench simulates the extracted OTA except devices, which reads the OTA's devices by name and therefore runs with `--schematic`. The injection bench holds a replica summing node and no OTA. In the first eight benches' runs the bias, feedback network and switches were schematics. cmrr, noise and cmrr_transient ran later, with every leaf drawn and extracted. The startup bench runs at 0 and 70 C at each corner besides the corner's own temperature, and headroom, devices and thd run at 1.6 V besides the corner's supply, as their rows ask.
 
 ## Results
 
@@ -66,20 +66,21 @@ These figures are closest to their rows:
 
 ### Common mode and noise
 
-We ran cmrr (nominal), noise and cmrr_transient at all twelve crossings with `make crossing-runs CROSSING_BENCHES="cmrr noise cmrr_transient"`, two runs at a time. Each of the 36 runs exited 0, on the extracted OTA with every other block a schematic, and no binding row was missed.
+We ran cmrr (nominal), noise and cmrr_transient at all twelve crossings with `make crossing-runs CROSSING_BENCHES="cmrr noise cmrr_transient"`, three runs at a time, after every leaf was drawn and the array had its substrate ring. Each of the 36 runs exited 0. Each simulates every leaf's extracted netlist with the top-level wires estimated in laibex_feedback, and no binding row was missed.
 
 | figure | worst | corner | row |
 |---|---|---|---|
-| nominal CMRR at 50 Hz, small-signal | 75.09 dB | fs_hot_high | at least 70 dB |
-| nominal CMRR at 50 Hz, small-signal | 77.35 dB | fs_hot | at least 70 dB |
-| transient CMRR, 200 mVpp over 300 mV offset | 74.70 dB | fs_hot_high | at least 70 dB, 80 dB target |
-| transient CMRR, 200 mVpp over 300 mV offset | 77.26 dB | fs_hot | at least 70 dB, 80 dB target |
-| input noise, 0.5 Hz to 1 kHz | 4.07 uVrms | ff_hot_1v6 | below 6 uVrms |
+| nominal CMRR at 50 Hz, small-signal | 76.74 dB | fs_hot_high | at least 70 dB |
+| nominal CMRR at 50 Hz, small-signal | 79.84 dB | fs_hot | at least 70 dB |
+| transient CMRR, 200 mVpp over 300 mV offset | 75.01 dB | fs_hot_high | at least 70 dB, 80 dB target |
+| transient CMRR, 200 mVpp over 300 mV offset | 78.57 dB | fs_hot | at least 70 dB, 80 dB target |
+| input noise, 0.5 Hz to 1 kHz | 4.16 uVrms | ff_hot_1v6 | below 6 uVrms |
 
-- The nominal common-mode gain is largest where the fast lvt PMOS of fs meets 70 C (136 ppm at fs_hot, 176 ppm at fs_hot_high). The nominal CMRR row holds there, so nothing was mended.
-- The transient figure agrees with the small-signal one within 0.4 dB at every crossing. The design review's transient run at fs, 1.6 V and 70 C gave 70.5 dB at 200 mVpp; our bench does not reproduce it and gives 77.3 dB there. The review's run is not in the project, so we cannot say what differs.
-- fs_hot and fs_hot_high miss the 80 dB design target of the transient row, by 2.7 and 5.3 dB. That row is a stretch row and gates nothing.
-- The noise at 70 C is set by the strings' junctions (up to 3.1 uVrms of the 4.07), as at the locked corners.
+- The nominal common-mode gain is largest where the fast lvt PMOS of fs meets 70 C (102 ppm at fs_hot, 146 ppm at fs_hot_high). The nominal CMRR row holds there, so nothing was mended.
+- At those two crossings the transient figure lies 1.3 and 1.7 dB below the small-signal one, so the common-mode gain does grow with the amplitude there, though far less than the design review's run found. That run gave 70.5 dB at fs, 1.6 V and 70 C at 200 mVpp; ours gives 78.6 dB. The review's run is not in the project, so we cannot say what differs. At the other crossings the transient figure lies at most 1.3 dB below the small-signal one (sf_cold_low) or up to 0.2 dB above it.
+- fs_hot and fs_hot_high miss the 80 dB design target of the transient row, by 1.4 and 5.0 dB. That row is a stretch row and gates nothing.
+- The noise at 70 C is set by the strings' junctions, as at the locked corners. The drawn array's 0.72 pF between the two summing nodes raises the OTA's share by about 7% (doc/notes/cap-array-summing-node-coupling.md).
+- A first run of the same benches with only the OTA drawn gave 77.35 dB small-signal and 77.26 dB transient at fs_hot, and 4.07 uVrms of noise at worst.
 
 ## What was not run
 
@@ -87,7 +88,7 @@ Only the benches listed above ran at the crossings. psrr, idd, function, recover
 
 ## Figures
 
-Each table gives a bench's row figures at every crossing, as the run printed them in build/crossings/logs. The command is `signoff sim crossings/laibex_crossings.toml BENCH --corner C -j 1 --out build/crossings/runs/BENCH.C`, with `--schematic` for devices. Every bench simulated the extracted OTA except devices (schematic OTA) and injection (no OTA). A figure marked "at 1.6 V" or "at temp" comes from the run that its row asks for.
+Each table gives a bench's row figures at every crossing, as the run printed them in build/crossings/logs. The command is `signoff sim crossings/laibex_crossings.toml BENCH --corner C -j 1 --out build/crossings/runs/BENCH.C`, with `--schematic` for devices. Every bench simulated the extracted OTA except devices (schematic OTA) and injection (no OTA), and cmrr, noise and cmrr_transient simulated every leaf extracted. A figure marked "at 1.6 V" or "at temp" comes from the run that its row asks for.
 
 ### headroom
 
@@ -229,49 +230,49 @@ Each table gives a bench's row figures at every crossing, as the run printed the
 
 | corner | cm_inphase_ppm | cmrr_db | idd_ua |
 |---|---|---|---|
-| ss_cold | 51.02 | 85.84 | 12.07 |
-| ss_cold_low | 57.33 | 84.83 | 16.32 |
-| ss_hot_low | 48.81 | 86.23 | 19.49 |
-| ff_hot_1v6 | 39.5 | 88.07 | 18.7 |
-| ff_cold_1v6 | 38.21 | 88.36 | 15.72 |
-| ff_hot_high | 89 | 81.01 | 15 |
-| sf_cold | 63.35 | 83.97 | 13.05 |
-| sf_hot | 49.8 | 86.06 | 15.68 |
-| fs_cold | 46.11 | 86.72 | 14.1 |
-| fs_hot | 135.8 | 77.34 | 16.77 |
-| sf_cold_low | 70.48 | 83.04 | 15.42 |
-| fs_hot_high | 175.9 | 75.09 | 14.71 |
+| ss_cold | 49.5 | 86.11 | 11.79 |
+| ss_cold_low | 55.17 | 85.17 | 15.94 |
+| ss_hot_low | 42.59 | 87.41 | 19.05 |
+| ff_hot_1v6 | 32.34 | 89.81 | 18.45 |
+| ff_cold_1v6 | 35.35 | 89.03 | 15.52 |
+| ff_hot_high | 82.91 | 81.63 | 14.82 |
+| sf_cold | 63.53 | 83.94 | 12.94 |
+| sf_hot | 48.92 | 86.21 | 15.53 |
+| fs_cold | 37.58 | 88.5 | 13.72 |
+| fs_hot | 101.9 | 79.84 | 16.36 |
+| sf_cold_low | 70.49 | 83.04 | 15.28 |
+| fs_hot_high | 145.6 | 76.74 | 14.35 |
 
 ### noise
 
 | corner | vn_uvrms | vn_sim_uvrms | vn_strings_uvrms | vn_switches_uvrms |
 |---|---|---|---|---|
-| ss_cold | 2.113 | 2.111 | 0.06269 | 0.05498 |
-| ss_cold_low | 2.092 | 2.089 | 0.08154 | 0.07151 |
-| ss_hot_low | 4.053 | 2.197 | 3.132 | 1.338 |
-| ff_hot_1v6 | 4.065 | 2.207 | 3.141 | 1.339 |
-| ff_cold_1v6 | 2.086 | 2.083 | 0.09046 | 0.07151 |
-| ff_hot_high | 3.409 | 2.175 | 2.415 | 1.029 |
-| sf_cold | 2.136 | 2.134 | 0.07122 | 0.06246 |
-| sf_hot | 3.709 | 2.219 | 2.733 | 1.169 |
-| fs_cold | 2.061 | 2.059 | 0.0739 | 0.05926 |
-| fs_hot | 3.708 | 2.177 | 2.763 | 1.174 |
-| sf_cold_low | 2.125 | 2.122 | 0.08154 | 0.07151 |
-| fs_hot_high | 3.424 | 2.177 | 2.432 | 1.034 |
+| ss_cold | 2.256 | 2.254 | 0.06506 | 0.05498 |
+| ss_cold_low | 2.266 | 2.264 | 0.08461 | 0.07151 |
+| ss_hot_low | 4.153 | 2.377 | 3.132 | 1.338 |
+| ff_hot_1v6 | 4.164 | 2.383 | 3.141 | 1.339 |
+| ff_cold_1v6 | 2.254 | 2.251 | 0.09046 | 0.07151 |
+| ff_hot_high | 3.5 | 2.315 | 2.415 | 1.029 |
+| sf_cold | 2.289 | 2.287 | 0.07122 | 0.06246 |
+| sf_hot | 3.806 | 2.377 | 2.733 | 1.169 |
+| fs_cold | 2.217 | 2.215 | 0.07901 | 0.05926 |
+| fs_hot | 3.805 | 2.337 | 2.763 | 1.174 |
+| sf_cold_low | 2.295 | 2.292 | 0.08154 | 0.07151 |
+| fs_hot_high | 3.518 | 2.322 | 2.432 | 1.034 |
 
 ### cmrr_transient
 
 | corner | cmrr_transient_db | residue_uv | gain_50 | summing_swing_mv |
 |---|---|---|---|---|
-| ss_cold | 86.79 | 449.6 | 98.28 | 98.82 |
-| ss_cold_low | 85.6 | 514.8 | 98.05 | 98.76 |
-| ss_hot_low | 87.43 | 417.2 | 98.11 | 98.9 |
-| ff_hot_1v6 | 89.46 | 329.9 | 98.07 | 98.89 |
-| ff_cold_1v6 | 89.77 | 318.3 | 98.06 | 98.76 |
-| ff_hot_high | 81.83 | 796.4 | 98.38 | 98.92 |
-| sf_cold | 84.36 | 594 | 98.14 | 98.78 |
-| sf_hot | 87.17 | 430 | 98.23 | 98.91 |
-| fs_cold | 87.88 | 396.4 | 98.19 | 98.79 |
-| fs_hot | 77.27 | 1344 | 98.12 | 98.9 |
-| sf_cold_low | 83.23 | 675.9 | 98.02 | 98.74 |
-| fs_hot_high | 74.7 | 1810 | 98.25 | 98.92 |
+| ss_cold | 85.61 | 519 | 98.98 | 98.34 |
+| ss_cold_low | 84.49 | 590.3 | 98.97 | 98.15 |
+| ss_hot_low | 86.85 | 450.3 | 99.04 | 98.28 |
+| ff_hot_1v6 | 90.01 | 312.6 | 99 | 98.28 |
+| ff_cold_1v6 | 89.05 | 349.1 | 98.99 | 98.16 |
+| ff_hot_high | 80.84 | 899.5 | 99.09 | 98.44 |
+| sf_cold | 82.89 | 709.8 | 98.94 | 98.25 |
+| sf_hot | 85.89 | 502.6 | 99.05 | 98.37 |
+| fs_cold | 88.42 | 375.7 | 98.99 | 98.26 |
+| fs_hot | 78.57 | 1166 | 98.92 | 98.36 |
+| sf_cold_low | 81.77 | 807 | 98.94 | 98.14 |
+| fs_hot_high | 75.01 | 1758 | 98.96 | 98.44 |
