@@ -69,7 +69,7 @@ Every block is drawn by its own short klayout.db script in layout/, and `make bu
 
 | block | area, um² | wiring, fF | rows of our own, on the extracted leaf at every corner |
 |---|---|---|---|
-| laibex_cap_array | 38,033 (167.4 x 227.2 um) | 4,067 | C1/C2 on each side, 99.59 to 99.68 (99 to 101); C2n against C2p with wiring, 0.00% (within 0.5%) |
+| laibex_cap_array | 39,407 (170.9 x 230.7 um) | 3,913 | C1/C2 on each side, 99.59 to 99.68 (99 to 101); C2n against C2p with wiring, 0.00% (within 0.5%) |
 | laibex_ota | 11,140 (138.7 x 80.3 um) | 1,408 | supply current, reference current, output offset, drift |
 | laibex_well_divider | 8,578 (64.7 x 132.7 um) | 50 | tap fractions within 1%; total 7.25 to 9.05 MOhm (6.5 to 10) |
 | laibex_bias | 3,442 (63.1 x 54.5 um) | 216 | iref into a copy of the OTA's diode, 0.79 to 1.29 uA (0.7 to 1.45) |
@@ -77,11 +77,11 @@ Every block is drawn by its own short klayout.db script in layout/, and `make bu
 | laibex_settle_switch | 14 (4.7 x 2.9 um) | 1.7 | open leakage at 2 mV, at most 0.61 fA (1 fA); closed, 39 to 122 kOhm (25 to 200) |
 | laibex_output_switch | 11 (3.7 x 2.9 um) | 2.4 | closed, 9.6 to 41 kOhm (5 to 80) |
 
-The capacitor array is a checkerboard of C1p and C1n units with both centroids on the centre, C2n and C2p side by side in the middle row, and a ring of dummies on vss. Its routing is point-symmetric with the two sides exchanged, which the script checks on every build, so sum_p and sum_n see the same neighbours. The OTA's input pair is two rows of four fingers, ABBA over BAAB, with end dummies, its mirror load a checkerboard of two-finger units, and its degeneration resistors in common centroid. The bias's core row is common-centroid about M1.
+The capacitor array is a checkerboard of C1p and C1n units with both centroids on the centre, C2n and C2p side by side in the middle row, and a ring of dummies on vss, inside a substrate ring. Its routing is point-symmetric with the two sides exchanged, which the script checks on every build, so sum_p and sum_n see the same neighbours. The OTA's input pair is two rows of four fingers, ABBA over BAAB, with end dummies, its mirror load a checkerboard of two-finger units, and its degeneration resistors in common centroid. The bias's core row is common-centroid about M1.
 
-layout/laibex_channel.py places the leaves and draws the top-level wires on fixed tracks written in the script. sum_p leaves the array's top spine and enters the OTA's positive input from above, and sum_n is its mirror image from the bottom spine. The two wires are the same length, and the strings and switches on each summing node sit in mirrored places with the same stubs. Extracted, sum_p and sum_n each carry 130.6 and 130.4 fF to vss, and the wiring beside C2 is 9.76 fF on the positive side and 9.43 fF on the negative side. The script writes the channel's LEF beside its GDS, with each port's pin at the edge of the block and every other metal under OBS. doc/plots/channel_layout.png (`make layout-plot`) shows the assembled channel.
+layout/laibex_channel.py places the leaves and draws the top-level wires on fixed tracks written in the script. sum_p leaves the array's top spine and enters the OTA's positive input from above, and sum_n is its mirror image from the bottom spine. The two wires are the same length, and the strings and switches on each summing node sit in mirrored places with the same stubs. Extracted, sum_p and sum_n carry 131.0 and 130.4 fF to vss, and the wiring beside C2 is 9.76 fF on the positive side and 9.43 fF on the negative side. The script writes the channel's LEF beside its GDS, with each port's pin at the edge of the block and every other metal under OBS. doc/plots/channel_layout.png (`make layout-plot`) shows the assembled channel.
 
-signoff/laibex_channel.toml judges the assembled channel as one cell: DRC, LVS against a schematic of kit devices alone (circuits/lvs/laibex_channel.spice, written by circuits/lvs_schematic.py), extraction, the LEF check and rows on the extracted whole channel at every corner. It ends SIGNOFF PASS. The channel is 394.7 x 242.5 um, 95,711 um², and extraction adds 5,932 fF of wiring.
+signoff/laibex_channel.toml judges the assembled channel as one cell: DRC, LVS against a schematic of kit devices alone (circuits/lvs/laibex_channel.spice, written by circuits/lvs_schematic.py), extraction, the LEF check and rows on the extracted whole channel at every corner. It ends SIGNOFF PASS. The channel is 394.7 x 242.5 um, 95,711 um², and extraction adds 5,940 fF of wiring.
 
 The table gives the channel's two rows (channel sign-off) beside the same figures of signoff/laibex.toml, where every leaf is extracted and the top-level wires are estimates (sign-off).
 
@@ -110,10 +110,24 @@ The machine needs ngspice, OpenVAF, the SKY130 kit under `$PDK_ROOT` and the `si
 ```
 python3 -m pip install -r requirements.txt
 make test        # build from source, then the unit tests and the CI yield search
-make signoff     # signoff run on every configuration in signoff/
+make signoff     # signoff run on every configuration in signoff/, several at a time
 ```
 
-CI runs `.ci/run`, which installs what it uses, prints signoff/pending and runs both commands. On a clean clone with an empty HOME it took 17 min 1 s on 8 cores: 212 tests in 86 s, the channel's sign-off in about 15 min (its spec check 900 s, most of it thd_settled), and the OTA's in under a minute. Other targets:
+CI runs `.ci/run`, which installs what it uses, prints signoff/pending, builds, and then runs `make signoff` while `make test` and `make devices` run beside it. On a clean clone with an empty HOME it took 25 min 52 s on 8 cores, of which `make signoff` took 25 min 42 s and the 217 tests 118 s. The channel's own configuration sets that time. Its spec check took 1,495 s, most of it the four thd_settled runs of about 19 minutes each, which start about 3 minutes in. The other configurations run one after another beside it, each on two cores, and were done within 2 minutes.
+
+| configuration | cores | wall time in CI |
+|---|---|---|
+| signoff/laibex.toml | 6 | 1,542 s |
+| signoff/laibex_channel.toml | 2 | 24 s |
+| signoff/laibex_ota.toml | 2 | 17 s |
+| signoff/laibex_cap_array.toml | 2 | 16 s |
+| signoff/laibex_settle_switch.toml | 2 | 13 s |
+| signoff/laibex_well_divider.toml | 2 | 13 s |
+| signoff/laibex_bias.toml | 2 | 7 s |
+| signoff/laibex_output_switch.toml | 2 | 7 s |
+| signoff/laibex_pseudores.toml | 2 | 7 s |
+
+Other targets:
 
 | target | what it does |
 |---|---|

@@ -157,7 +157,7 @@ The .noise analysis leaves out the junction shot noise of the strings and of the
 | ss_hot | 2.34 | 2.41 | 0.60 | 1.03 | 3.31 | 3.51 |
 | ff_hot | 2.36 | 3.14 | 0.60 | 1.34 | 3.31 | 4.15 |
 
-The .noise figure is about 7% above that with only the OTA drawn (2.12 uVrms at tt), because the drawn array holds 0.72 pF between the two summing nodes (doc/notes/cap-array-summing-node-coupling.md).
+The .noise figure is about 7% above that of the sign-off before the other leaves were drawn (2.12 uVrms at tt), because the drawn array holds 0.72 pF between the two summing nodes (doc/notes/cap-array-summing-node-coupling.md).
 
 At ss_cold both resistances are close to the 1/gmin of the simulation. Below the specification's band the junction terms dominate at the hot corners. From 0.05 Hz to 150 Hz the model gives 2.16 uVrms at tt, 1.95 at ss_cold, 8.52 at ss_hot and 11.0 at ff_hot (model records). The specification holds no row for that band.
 
@@ -229,7 +229,7 @@ layout/laibex_channel.py places the leaves and draws the top-level wires, and si
 | ss_hot | 39.918 | 39.916 | 85.99 | 85.87 |
 | ff_hot | 39.915 | 39.913 | 86.25 | 86.10 |
 
-The top-level wiring costs 0.12 to 0.16 dB of nominal CMRR and 0.002 dB of gain. Extracted, sum_p and sum_n carry 130.6 and 130.4 fF to vss, and the wiring beside C2 is 9.76 fF on the positive side and 9.43 fF on the negative side. The channel's LEF (build/lef/laibex_channel.lef) puts each port's pin at the edge of the block, inp on the left, out at the top and the others at the bottom, with every other metal under OBS.
+The top-level wiring costs 0.12 to 0.16 dB of nominal CMRR and 0.002 dB of gain. Extracted, sum_p and sum_n carry 131.0 and 130.4 fF to vss, and the wiring beside C2 is 9.76 fF on the positive side and 9.43 fF on the negative side. The channel's LEF (build/lef/laibex_channel.lef) puts each port's pin at the edge of the block, inp on the left, out at the top and the others at the bottom, with every other metal under OBS.
 
 ## Area
 
@@ -237,17 +237,17 @@ Every area is the bounding box of the block's layout, and every wiring figure th
 
 | block | width x height, um | area, um² | wiring, fF |
 |---|---|---|---|
-| laibex_cap_array | 167.4 x 227.2 | 38,033 | 4,067 |
+| laibex_cap_array | 170.9 x 230.7 | 39,407 | 3,913 |
 | laibex_ota | 138.7 x 80.3 | 11,140 | 1,408 |
 | laibex_well_divider | 64.7 x 132.7 | 8,578 | 50 |
 | laibex_bias | 63.1 x 54.5 | 3,442 | 216 |
 | laibex_pseudores, one of two | 25.7 x 2.7 | 68 | 11 |
 | laibex_settle_switch, one of two | 4.7 x 2.9 | 14 | 1.7 |
 | laibex_output_switch | 3.7 x 2.9 | 11 | 2.4 |
-| sum of the leaves | | 61,368 | |
-| laibex_channel, assembled | 394.7 x 242.5 | 95,711 | 5,932 |
+| sum of the leaves | | 62,742 | |
+| laibex_channel, assembled | 394.7 x 242.5 | 95,711 | 5,940 |
 
-The leaves fill 64% of the channel. The plan's estimate of 0.08 mm² allowed 15% for top-level wiring. We placed the divider beside the OTA and the bias above it, which leaves empty corners above and below the divider, so the channel comes to 0.096 mm².
+The leaves fill 66% of the channel. The plan's estimate of 0.08 mm² allowed 15% for top-level wiring. We placed the divider beside the OTA and the bias above it, which leaves empty corners above and below the divider, so the channel comes to 0.096 mm².
 
 ## Open points
 

@@ -5,7 +5,7 @@ The first drawn array had no substrate tap. Its extraction (`signoff extract sig
 - Through the floating node inp and inn coupled to each other and to both summing nodes, where the real substrate is vss.
 - The assembled channel did see the substrate as vss, through the other leaves' taps, but only through the substrate's own extracted resistance far from the array.
 
-A p-tap ring on vss now runs 1 um outside the array's spines and lines, strapped in li and met1, and two opposite corners join it to the dummy ring's met4, so the layout stays point-symmetric. The same extraction then has no untied node, sum_p to vss is 112.0 fF (65.0 fF before, the rest was on the floating node), and the rows of the array's sign-off are unchanged. The ring fits inside the channel's existing tracks, so the channel's area did not change.
+A p-tap ring on vss now runs 1 um outside the array's spines and lines, strapped in li and met1, and two opposite corners join it to the dummy ring's met4, so the layout stays point-symmetric. The same extraction then has no untied node, sum_p to vss is 112.0 fF (65.0 fF before, the rest was on the floating node), and the rows of the array's sign-off are unchanged. The array grew from 38,033 to 39,407 um², but the ring fits inside the channel's existing tracks, so the channel's area did not change.
 
 | channel sign-off, nominal CMRR at 50 Hz | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
