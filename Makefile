@@ -13,13 +13,10 @@ all: build
 # BUILD
 LEAVES := laibex_ota laibex_cap_array laibex_pseudores laibex_well_divider laibex_bias laibex_settle_switch \
 	laibex_output_switch
-LAYOUTS := $(foreach leaf,$(LEAVES),$(if $(wildcard layout/$(leaf).py),build/gds/$(leaf).gds))
-
 LEAF_LAYOUTS := $(foreach leaf,$(LEAVES),build/gds/$(leaf).gds)
-CHANNEL := $(if $(wildcard layout/laibex_channel.py),build/gds/laibex_channel.gds)
 
-build: build/circuits/laibex_cap_array.spice build/circuits/lvs/laibex_channel.spice $(LAYOUTS) $(CHANNEL) \
-	build/model/laibex_channel.osdi
+build: build/circuits/laibex_cap_array.spice build/circuits/lvs/laibex_channel.spice $(LEAF_LAYOUTS) \
+	build/gds/laibex_channel.gds build/model/laibex_channel.osdi
 
 build/circuits/laibex_cap_array.spice: circuits/cap_array.py
 	mkdir -p build/circuits

@@ -1,7 +1,7 @@
 import sys
 
 import klayout.db as db
-from sky130 import LABEL_PURPOSE, LAYERS, LICON, LICON_PITCH, MCON, MCON_PITCH, VIA1, VIA2, VIA3
+from sky130 import LICON, LICON_PITCH, MCON, MCON_PITCH, VIA1, VIA2, VIA3, write
 
 # FLOORPLAN
 # One letter a 10 x 10 um unit, top row first, as in circuits/laibex_cap_array.spice:
@@ -357,22 +357,8 @@ def symmetry(shapes, cx, cy):
 
 def main(path):
     shapes, labels, cx, cy = draw()
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell("laibex_cap_array")
-    for layer, net, x1, y1, x2, y2 in shapes.boxes:
-        cell.shapes(layout.layer(*LAYERS[layer])).insert(db.Box(x1, y1, x2, y2))
-    for layer in LAYERS:
-        index = layout.layer(*LAYERS[layer])
-        region = db.Region(cell.begin_shapes_rec(index))
-        region.merge()
-        cell.shapes(index).clear()
-        cell.shapes(index).insert(region)
-    for net, layer, x, y in labels:
-        cell.shapes(layout.layer(LAYERS[layer][0], LABEL_PURPOSE)).insert(db.Text(net, x, y))
     assert sorted(net for net, *_ in labels) == sorted(PORTS)
-    layout.write(path)
-    box = cell.bbox()
+    box = write(path, "laibex_cap_array", [(layer, *corners) for layer, _, *corners in shapes.boxes], labels)
     print(f"laibex_cap_array: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um, "
           f"{box.width() * box.height() / 1e6:.0f} um^2, written to {path}")
     broken = symmetry(shapes, cx, cy)

@@ -2,7 +2,7 @@ import sys
 from pathlib import Path
 
 import klayout.db as db
-from sky130 import LABEL_PURPOSE, LAYERS
+from sky130 import LABEL_PURPOSE, LAYERS, finish
 
 GDS = Path(__file__).resolve().parents[1] / "build" / "gds"
 PORTS = ["inp", "inn", "out", "vcm", "settle", "vdd", "vss"]
@@ -21,7 +21,6 @@ WIDTH = {"met2": 200, "met3": 500, "met4": 800, "met5": 1600}
 OTA = (165300, 49540)
 X_P = OTA[0] + 1620                     # inp strip of the OTA
 X_N = OTA[0] + 22620                    # inn strip of the OTA
-SHIFT = X_N - X_P
 MIRROR = 2 * (OTA[1] + 40160)           # y of a sum_n shape is MIRROR minus that of its sum_p twin
 SPINE_END = 137600                      # right end of both summing-node spines
 SPINE_P = 207300
@@ -169,7 +168,6 @@ def summing_node(channel, flip):
     for index in range(1, 5):
         pin_stub(channel, string[f"well{index}"], buses[f"tap{index}" if flip else "vcm"])
     pin_stub(channel, string["b"], buses["out" if flip else "vcm"])
-    return switch, string
 
 
 def main(gds, lef):
@@ -270,14 +268,7 @@ def main(gds, lef):
         channel.label(net, "met5", RISERS[net], EDGE_BOTTOM + 200)
 
     # MERGE AND MOVE TO THE ORIGIN
-    for layer in LAYERS:
-        index = channel.layout.layer(*LAYERS[layer])
-        region = db.Region(channel.top.shapes(index))
-        region.merge()
-        channel.top.shapes(index).clear()
-        channel.top.shapes(index).insert(region)
-    for net, layer, x, y in channel.labels:
-        channel.top.shapes(channel.layout.layer(LAYERS[layer][0], LABEL_PURPOSE)).insert(db.Text(net, x, y))
+    finish(channel.layout, channel.top, channel.labels)
     origin = channel.top.bbox().p1
     channel.top.transform(db.Trans(-origin.x, -origin.y))
     channel.layout.write(gds)
@@ -288,7 +279,6 @@ def main(gds, lef):
 PIN_USE = {"vdd": ("INOUT", "POWER"), "vss": ("INOUT", "GROUND"), "out": ("OUTPUT", "SIGNAL"),
            "inp": ("INPUT", "SIGNAL"), "inn": ("INPUT", "SIGNAL"), "vcm": ("INPUT", "SIGNAL"),
            "settle": ("INPUT", "SIGNAL")}
-LEF_LAYERS = {"met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4", "met5": "met5"}
 
 
 def write_lef(channel, path):
@@ -317,7 +307,7 @@ def write_lef(channel, path):
         lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT"]
         for name, metal, pin in pins:
             if name == net:
-                lines += [f"      LAYER {LEF_LAYERS[metal]} ;",
+                lines += [f"      LAYER {metal} ;",
                           f"        RECT {pin.left / um:.3f} {pin.bottom / um:.3f} {pin.right / um:.3f} {pin.top / um:.3f} ;"]
         lines += ["    END", f"  END {net}"]
     lines.append("  OBS")
@@ -328,7 +318,7 @@ def write_lef(channel, path):
             continue
         # Everything but the pins is blocked, so a router reaches a pin only at the edge.
         blocked = db.Region(box) - covered.get(metal, db.Region())
-        lines.append(f"    LAYER {LEF_LAYERS.get(metal, metal)} ;")
+        lines.append(f"    LAYER {metal} ;")
         for polygon in blocked.each():
             for part in polygon.decompose_trapezoids():
                 rect = part.bbox()

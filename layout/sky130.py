@@ -105,6 +105,18 @@ def li_line(shapes, x1, y1, x2, y2):
 
 
 
+def finish(layout, cell, labels):
+    """Merge the cell's own shapes on each layer and add its port labels (net, layer, x, y)."""
+    for layer in LAYERS:
+        index = layout.layer(*LAYERS[layer])
+        region = db.Region(cell.shapes(index))
+        region.merge()
+        cell.shapes(index).clear()
+        cell.shapes(index).insert(region)
+    for net, layer, x, y in labels:
+        cell.shapes(layout.layer(LAYERS[layer][0], LABEL_PURPOSE)).insert(db.Text(net, x, y))
+
+
 def write(path, name, boxes, labels):
     """One cell of merged boxes (layer, x1, y1, x2, y2) and port labels (net, layer, x, y)."""
     layout = db.Layout()
@@ -112,13 +124,6 @@ def write(path, name, boxes, labels):
     cell = layout.create_cell(name)
     for layer, a, b, c, d in boxes:
         cell.shapes(layout.layer(*LAYERS[layer])).insert(db.Box(a, b, c, d))
-    for layer in LAYERS:
-        index = layout.layer(*LAYERS[layer])
-        region = db.Region(cell.begin_shapes_rec(index))
-        region.merge()
-        cell.shapes(index).clear()
-        cell.shapes(index).insert(region)
-    for net, layer, x, y in labels:
-        cell.shapes(layout.layer(LAYERS[layer][0], LABEL_PURPOSE)).insert(db.Text(net, x, y))
+    finish(layout, cell, labels)
     layout.write(path)
     return cell.bbox()
