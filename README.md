@@ -25,7 +25,7 @@ laibex is a capacitively coupled ECG and EMG amplifier channel in SKY130 for a w
 | inp, inn | input | electrodes, through the bottom plates of the input capacitors |
 | out | output | single-ended output, resting at vcm, 1 Vpp into 10 pF |
 | vcm | input | common-mode reference, 0.65 V at every supply |
-| settle | input | active high, 0 to vdd: ties both summing nodes and out to vcm and holds the OTA's output stage off; at least 1 ms |
+| settle | input | active high, 0 to vdd: ties both summing nodes and out to vcm and holds the OTA's output stage off; at least 1 ms. Hold it high through power-up, or pulse it once the supply is up, since without it the output returns to vcm only through the lower pole |
 | restore | input | active high, 0 to vdd: closes the restore servo from out − vcm into sum_n; at most 4 ms, right after settle falls |
 | vdd | supply | 1.6 to 2.0 V |
 | vss | supply | ground and substrate |

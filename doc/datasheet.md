@@ -51,7 +51,7 @@ The corners are the locked ones: tt (1.8 V, 27 C), ss_cold (1.6 V, 0 C, resistor
 | inp, inn | input | electrodes, through the bottom plates of the input capacitors |
 | out | output | single-ended output, resting at vcm, 1 Vpp into 10 pF |
 | vcm | input | common-mode reference, 0.65 V at every supply |
-| settle | input | active high, 0 to vdd: ties both summing nodes and out to vcm and holds the OTA's output stage off |
+| settle | input | active high, 0 to vdd: ties both summing nodes and out to vcm and holds the OTA's output stage off. Hold it high through power-up, or pulse it once the supply is up, since without it the output returns to vcm only through the lower pole |
 | restore | input | active high, 0 to vdd: closes the restore servo from out − vcm into sum_n; at most 4 ms, from settle's fall |
 | vdd | supply | 1.6 to 2.0 V |
 | vss | supply | ground and substrate |
@@ -154,7 +154,7 @@ The recovery bench runs two channels under 200 mVpp of 50 Hz on the body. The st
 | ff_hot, 0 C | 0.010 | 0.010 | 67.0 | 58.7 | 5.6 | 4.0 |
 | ff_hot, 70 C | 0.068 | 0.040 | 5.5 | 5.0 | 4.5 | 3.9 |
 
-ss_cold and ss_hot differ only in temperature, and the rows set it, so their runs are the same and ss_cold stands for both. After restore the output sits within 8 mV of vcm at every corner and temperature. At 70 C the captured common mode forward-biases the strings' first junctions after a release at the negative peak. Before the balancing switch on sum_p, the servo's junction on sum_n alone made the two sides' charges move unequally then, and the output drifted by up to 58 mV over the record (ff_hot, in a clean-clone CI run of the commit before the switch).
+ss_cold and ss_hot differ only in temperature, and the rows set it, so their runs are the same and ss_cold stands for both. With no differential signal at the inputs during restore, the output sits within 8 mV of vcm after restore at every corner and temperature. A signal present while restore falls leaves a larger offset. At 70 C the captured common mode forward-biases the strings' first junctions after a release at the negative peak. Before the balancing switch on sum_p, the servo's junction on sum_n alone made the two sides' charges move unequally then, and the output drifted by up to 58 mV over the record (ff_hot, in a clean-clone CI run of the commit before the switch).
 
 The two samples of the 30 at tt with the largest release step of each sign (seeds 13 and 29, +273 and −142 mV at tt) run at every corner at 0 and 70 C with their mismatch on (release_samples bench, extracted, sign-off). The output after restore stays within 25 mV of vcm in every one of those runs.
 
@@ -186,7 +186,7 @@ The release bench lets settle fall exactly at the positive or the negative mains
 | ss_hot | 88.1 | 85.3 | 39.90, 39.90 | 0.026 | −4.158 |
 | ff_hot | 85.5 | 85.8 | 39.91, 39.91 | 0.030 | −4.639 |
 
-The rejection rows (70 dB) and the tone rows (40 ± 0.5 dB) are met at every corner. The 80 dB design target is met as well. The 1 Hz row (± 0.5 dB) is met everywhere but after a release at the negative peak at 70 C, where it stands in signoff/pending: the summing nodes then rise up to 200 mV above the strings' wells, the p+ junctions conduct, and the lower corner rises toward 1 Hz while the common mode relaxes. Over the second second after restore a run with a two-second record gave −1.11 dB at ss_hot, before the balancing switch on sum_p was added (`signoff sim signoff/laibex.toml cmrr_release --corner ss_hot --at release=-1 --at window=2`). No timing of the release avoids the capture, since the chip does not know the mains' phase, and neither the OTA nor restore moves it (doc/notes/release-string-junctions.md).
+The rejection rows (70 dB) and the tone rows (40 ± 0.5 dB) are met at every corner. The 80 dB design target is met as well. The 1 Hz row (± 0.5 dB) is met everywhere but after a release at the negative peak at 70 C, where it stands in signoff/pending: the summing nodes then rise up to 200 mV above the strings' wells, the p+ junctions conduct, and the lower corner rises above 1 Hz just after restore and falls back as the common mode relaxes. Taken as a first-order corner, the 1 Hz loss in the table at ss_hot and ff_hot puts its mean over the first second above 1 Hz. Over the second second after restore a run with a two-second record gave −1.11 dB at ss_hot, before the balancing switch on sum_p was added (`signoff sim signoff/laibex.toml cmrr_release --corner ss_hot --at release=-1 --at window=2`). No timing of the release avoids the capture, since the chip does not know the mains' phase, and neither the OTA nor restore moves it (doc/notes/release-string-junctions.md).
 
 At the crossings of the supply, temperature, process and passive ranges the release bench is run outside CI (doc/notes/crossings.md).
 
@@ -299,7 +299,7 @@ The leaves fill 71% of the channel. The plan's estimate of 0.08 mm² allowed 15%
 These stand in signoff/pending with their reasons.
 
 - The devices bench reads devices by name, which the extracted OTA does not keep. Its rows (tail reading through vdd_tail, pull saturation at the bottom of the swing, supply and offsets) run on the schematic OTA with `make devices`, where every one is met.
-- The gain at 1 Hz over the first second after restore falls by about 4 dB after a settle released at the negative mains peak at 70 C (Common mode after settle).
+- The gain at 1 Hz over the first second after restore falls by about 4 dB after a settle released at the negative mains peak at 70 C, since the lower corner rises above 1 Hz just after restore and falls back as the common mode relaxes (Common mode after settle).
 
 These are not rows, and are worth knowing:
 
