@@ -158,20 +158,20 @@ make signoff     # signoff run on every configuration in signoff/, several at a 
 
 Each command installs the Python packages of requirements.txt on its first run, through a stamp in build/, and again when the list changes.
 
-CI runs `.ci/run`, which installs what it uses, prints signoff/pending, builds, and then runs `make signoff` while `make test` and `make devices` run beside it. On a clean clone with an empty HOME it took 20 min 22 s on 8 cores, of which `make signoff` took 1,213 s and the 255 tests 100 s. The channel's own configuration sets that time, most of it the four single-threaded thd_settled runs. The other configurations run one after another beside it, each on two cores. Every figure of the README and the datasheet that names the sign-off comes from this run.
+CI runs `.ci/run`, which installs what it uses, prints signoff/pending, builds, and then runs `make signoff` while `make test` and `make devices` run beside it. On a clean clone with an empty HOME it took 22 min 32 s on 8 cores, of which `make signoff` took 1,334 s and the 255 tests 86 s in pytest. The channel's own configuration sets that time, most of it the four single-threaded thd_settled runs. The other configurations run one after another beside it, each on two cores. The figures of the README and the datasheet that name the sign-off come from the clean-clone CI run of an earlier commit with the same circuits, benches and layout. The figures that this run printed, the failing 1 Hz row and the four stretch rows, are the same.
 
 | configuration | cores | wall time in CI |
 |---|---|---|
-| signoff/laibex.toml | 6 | 1,213 s |
-| signoff/laibex_restore_servo.toml | 2 | 247 s |
+| signoff/laibex.toml | 6 | 1,334 s |
+| signoff/laibex_restore_servo.toml | 2 | 278 s |
 | signoff/laibex_channel.toml | 2 | 27 s |
-| signoff/laibex_ota.toml | 2 | 13 s |
-| signoff/laibex_cap_array.toml | 2 | 10 s |
-| signoff/laibex_settle_switch.toml | 2 | 6 s |
+| signoff/laibex_ota.toml | 2 | 15 s |
+| signoff/laibex_cap_array.toml | 2 | 11 s |
+| signoff/laibex_settle_switch.toml | 2 | 7 s |
+| signoff/laibex_bias.toml | 2 | 7 s |
 | signoff/laibex_output_switch.toml | 2 | 6 s |
-| signoff/laibex_pseudores.toml | 2 | 6 s |
-| signoff/laibex_well_divider.toml | 2 | 5 s |
-| signoff/laibex_bias.toml | 2 | 5 s |
+| signoff/laibex_pseudores.toml | 2 | 5 s |
+| signoff/laibex_well_divider.toml | 2 | 4 s |
 
 Other targets:
 
